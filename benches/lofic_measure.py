@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23  # J/K, exact since SI 2019
+ZERO_CELSIUS = 273.15
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# READING
+
+def read_wrdata(path, count=None):
+    """Read an ngspice wrdata file written as `t a t b ...`.
+
+    Returns (scale, [vector, ...]). With count=None the vector count is taken
+    from the first row. Any defect raises MeasureError; no partial data.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+
+    # Trailing blank lines are harmless; an inner one separates sweep blocks.
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    if count is None:
+        columns = len(lines[0].split())
+        if columns < 2 or columns % 2:
+            raise MeasureError(f"{path}: line 1 has {columns} columns, expected pairs of scale and value")
+        count = columns // 2
+    if count < 1:
+        raise MeasureError(f"count must be at least 1, got {count}")
+    width = 2 * count
+
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            raise MeasureError(f"{path}: blank line {number}; multi-block records are not supported")
+        if len(fields) != width:
+            raise MeasureError(f"{path}: line {number} has {len(fields)} columns, expected {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} holds a non-number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}: line {number} holds a non-finite value")
+        rows.append(row)
+
+    data = np.array(rows)
+    scale = data[:, 0]
+    for k in range(1, count):
+        if not np.array_equal(data[:, 2 * k], scale):
+            raise MeasureError(
+                f"{path}: column {2 * k + 1} does not repeat the scale; "
+                "only the repeated-scale wrdata form is accepted")
+    return scale, [data[:, 2 * k + 1] for k in range(count)]
+
+
+# TIMING
+
+def _after_edge(t, v, t_edge):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError("time and value must be 1-D arrays of equal length")
+    if len(t) < 2:
+        raise MeasureError("record needs at least 2 samples")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not decrease")
+    if not t[0] <= t_edge < t[-1]:
+        raise MeasureError(f"edge {t_edge:g} s is outside the record [{t[0]:g}, {t[-1]:g}] s")
+
+    # Start the window with the value interpolated at the edge itself.
+    later = t > t_edge
+    v_edge = np.interp(t_edge, t, v)
+    return np.concatenate(([t_edge], t[later])), np.concatenate(([v_edge], v[later]))
+
+
+def settle_time(t, v, t_edge, v_final, tol):
+    """Seconds from t_edge until |v - v_final| <= tol for the rest of the record."""
+    if not tol > 0:
+        raise MeasureError(f"tolerance must be positive, got {tol:g}")
+    t, v = _after_edge(t, v, t_edge)
+    outside = np.abs(v - v_final) > tol
+    if outside[-1]:
+        raise MeasureError(
+            f"never settles: last sample is {v[-1] - v_final:+.4g} V from the final value, band is {tol:g} V")
+    if not outside.any():
+        return 0.0
+
+    # Last exit from the band, interpolated on the side it left from.
+    k = np.flatnonzero(outside)[-1]
+    boundary = v_final + math.copysign(tol, v[k] - v_final)
+    fraction = (boundary - v[k]) / (v[k + 1] - v[k])
+    return float(t[k] + fraction * (t[k + 1] - t[k]) - t_edge)
+
+
+def overshoot_pct(t, v, t_edge, v_start, v_final):
+    """Largest excursion past v_final after t_edge, in % of the step."""
+    step = v_final - v_start
+    if step == 0:
+        raise MeasureError("v_final equals v_start, the step is zero")
+    t, v = _after_edge(t, v, t_edge)
+    excursion = np.max(math.copysign(1.0, step) * (v - v_final))
+    return float(max(excursion, 0.0) / abs(step) * 100.0) + 0.0
+
+
+def loop_overshoots(t, v, edges, hold):
+    """Overshoot of the loop's own step after each edge, in % of that step.
+
+    A charge step first moves a capacitance multiplier's node past its settled value,
+    before the loop has answered. The loop's step therefore runs from the farthest point
+    after the edge to the value hold seconds later, and only a swing past that value
+    counts.
+    """
+    values = []
+    for edge in sorted(edges):
+        end = edge + hold
+        if not t[0] <= edge < end <= t[-1]:
+            raise MeasureError(f"the window {edge:g} to {end:g} s is outside the record")
+        inside = (t >= edge) & (t <= end)
+        cut_t = np.concatenate(([edge], t[inside], [end]))
+        cut_v = np.concatenate(([np.interp(edge, t, v)], v[inside], [np.interp(end, t, v)]))
+        final = cut_v[-1]
+        far = int(np.argmax(np.abs(cut_v - final)))
+        if far == len(cut_v) - 1 or cut_v[far] == final:
+            raise MeasureError(f"no step after the edge at {edge:g} s")
+        values.append(overshoot_pct(cut_t[far:], cut_v[far:], cut_t[far], cut_v[far], final))
+    return values
+
+
+# LINEARITY
+
+def _inl_and_span(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError("x and y must be 1-D arrays of equal length")
+    if len(x) < 3:
+        raise MeasureError(f"line fit needs at least 3 points, got {len(x)}")
+    dx = x - x.mean()
+    spread = np.sum(dx * dx)
+    if spread == 0:
+        raise MeasureError("all x values are equal")
+    slope = np.sum(dx * (y - y.mean())) / spread
+    fit = y.mean() + slope * dx
+    span = abs(slope) * (x.max() - x.min())
+
+    # Rounding leaves a flat record with a tiny slope; treat it as zero span.
+    if span <= 1e-12 * max(np.max(np.abs(y)), np.finfo(float).tiny):
+        raise MeasureError("fitted span is zero")
+    return float(np.max(np.abs(y - fit)) / span * 100.0), float(span)
+
+
+def inl_pct(x, y):
+    """Largest |y - best-fit line| in % of the fitted span."""
+    return _inl_and_span(x, y)[0]
+
+
+def level_window(level, skip, span):
+    """Mask of the samples whose level lies from skip to skip + span below the first sample.
+
+    The record must fall through the whole window, so a short swing is an error, not a
+    smaller window.
+    """
+    level = np.asarray(level, dtype=float)
+    if not span > 0 or skip < 0:
+        raise MeasureError(f"span must be positive and skip not negative, got {span:g} and {skip:g}")
+    top = level[0] - skip
+    bottom = top - span
+    if level.min() > bottom:
+        raise MeasureError(f"the level falls only to {level.min():.4g} V, short of {bottom:.4g} V")
+    return (level <= top) & (level >= bottom)
+
+
+def strobe_times(t, v, edges, hold, tol):
+    """Settling time of each edge, to within tol of the value hold seconds after it."""
+    if not edges:
+        raise MeasureError("no edges given")
+    times = []
+    for edge in sorted(edges):
+        end = edge + hold
+        if end > t[-1]:
+            raise MeasureError(f"hold of the edge at {edge:g} s ends after the record")
+        inside = t <= end
+        cut_t = np.append(t[inside], end)
+        cut_v = np.append(v[inside], np.interp(end, t, v))
+        times.append(settle_time(cut_t, cut_v, edge, cut_v[-1], tol))
+    return times
+
+
+# NOISE
+
+def rss(values):
+    return math.sqrt(math.fsum(value * value for value in values))
+
+
+def ktc_uv(c_farad, temp_c):
+    """sqrt(kT/C) in microvolts."""
+    if not c_farad > 0:
+        raise MeasureError(f"capacitance must be positive, got {c_farad:g} F")
+    kelvin = temp_c + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise MeasureError(f"temperature {temp_c:g} C is below absolute zero")
+    return math.sqrt(BOLTZMANN * kelvin / c_farad) * 1e6
+
+
+def logged_values(text, names):
+    """The last value printed as `name = number` in an ngspice log, for each name."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, rest = line.partition("=")
+        if equals and name.strip() in names:
+            try:
+                found[name.strip()] = float(rest.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"garbled value in {line.strip()!r}") from None
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"the log has no value for {', '.join(missing)}")
+    if bad := [name for name in names if not math.isfinite(found[name]) or found[name] < 0]:
+        raise MeasureError(f"negative or non-finite {', '.join(bad)}")
+    return found
+
+
+def lcg_noise_uv(read_v, c_on, gain, csy_v, cs, temp_c):
+    """LCG noise parts at COL in uV: the read noise from .noise, and two sampled terms.
+
+    Double sampling takes two resets, so the reset kT/C on C_on and the bottom-plate
+    noise that CSY leaves on CSX when the reset opens each count twice.
+    """
+    if not 0 < cs < c_on:
+        raise MeasureError(f"CS {cs:g} F must lie between 0 and C_on {c_on:g} F")
+    if not gain > 0:
+        raise MeasureError(f"follower gain {gain:g} must be positive")
+    parts = {
+        "read_uv": read_v * 1e6,
+        "reset_uv": math.sqrt(2) * ktc_uv(c_on, temp_c) * gain,
+        "bottom_uv": math.sqrt(2) * csy_v * 1e6 * cs / c_on * gain,
+    }
+    parts["lcg_uv"] = rss(parts.values())
+    return parts
+
+
+# RUN TIME
+
+def analysis_seconds(text):
+    """The analysis time that ngspice's `rusage time` printed last in a log."""
+    found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+             if line.strip().startswith("Total analysis time (seconds)")]
+    if not found:
+        raise MeasureError("the log has no 'Total analysis time' line; the deck must run `rusage time`")
+    try:
+        seconds = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"garbled analysis time {found[-1]!r}") from None
+    if not seconds >= 0:
+        raise MeasureError(f"negative analysis time {seconds:g}")
+    return seconds
+
+
+# COMMAND LINE
+
+def _figure(name, value):
+    return f"{name} = {value:.6g}"
+
+
+def _settle_command(args):
+    t, vectors = read_wrdata(args.file)
+    v = vectors[0]
+    lines = [_figure(f"{args.name}_ns", settle_time(t, v, args.edge, args.final, args.tol) * 1e9)]
+    if args.start is not None:
+        lines.append(_figure(f"{args.name}_overshoot_pct",
+                             overshoot_pct(t, v, args.edge, args.start, args.final)))
+    return lines
+
+
+def _cpu_command(args):
+    try:
+        with open(args.file) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    return [_figure("cpu_s", analysis_seconds(text))]
+
+
+def _noise_command(args):
+    try:
+        with open(args.file) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    if "onoise_total" in text and re.search(r"(?m)^onoise_total\S* = -", text):
+        raise MeasureError("a device contributes negative noise; .noise is not to be trusted here")
+    values = logged_values(text, ("read_v", "c_on", "sf_gain", "csy_v"))
+    parts = lcg_noise_uv(values["read_v"], values["c_on"], values["sf_gain"], values["csy_v"], args.cs, args.temp)
+    return [_figure(name, value) for name, value in parts.items()]
+
+
+def _strobes_command(args):
+    t, vectors = read_wrdata(args.file)
+    try:
+        edges = [float(word) for word in args.edges.split(",")]
+    except ValueError:
+        raise MeasureError(f"--edges {args.edges!r} is not a list of times") from None
+    v = vectors[0]
+    times = strobe_times(t, v, edges, args.hold, args.tol)
+    lines = [_figure(f"{args.name}_ns", value * 1e9) for value in times]
+    if args.overshoot:
+        lines += [_figure(args.overshoot, value) for value in loop_overshoots(t, v, edges, args.hold)]
+    return lines
+
+
+def _inl_command(args):
+    t, vectors = read_wrdata(args.file)
+    v = vectors[0]
+    if args.span is not None:
+        if len(vectors) < 2:
+            raise MeasureError(f"{args.file}: --span needs a second vector, the level that sets the window")
+        inside = level_window(vectors[1], args.skip, args.span)
+        inl, span = _inl_and_span(t[inside], v[inside])
+        return [_figure(f"{args.name}_pct", inl), _figure("fs_mv", span * 1e3)]
+    if args.start is None or args.stop is None:
+        raise MeasureError("give --from and --to, or --span")
+    if not args.start < args.stop:
+        raise MeasureError(f"--from {args.start:g} must be before --to {args.stop:g}")
+    if args.start < t[0] or args.stop > t[-1]:
+        raise MeasureError(f"window [{args.start:g}, {args.stop:g}] s is outside the record [{t[0]:g}, {t[-1]:g}] s")
+    inside = (t >= args.start) & (t <= args.stop)
+    inl, span = _inl_and_span(t[inside], v[inside])
+    return [_figure(f"{args.name}_pct", inl), _figure("fs_mv", span * 1e3)]
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="lofic_measure.py",
+                                     description="Figures from ngspice wrdata files.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    settle = commands.add_parser("settle", help="settling time and overshoot of the first vector")
+    settle.add_argument("file")
+    settle.add_argument("--edge", type=float, required=True, help="edge time, s")
+    settle.add_argument("--final", type=float, required=True, help="final value, V")
+    settle.add_argument("--tol", type=float, required=True, help="half width of the band, V")
+    settle.add_argument("--start", type=float, help="value before the edge, V; adds the overshoot")
+    settle.add_argument("--name", default="settle")
+    settle.set_defaults(run=_settle_command)
+
+    inl = commands.add_parser("inl", help="INL of the first vector against time")
+    inl.add_argument("file")
+    inl.add_argument("--from", dest="start", type=float, help="window start, s")
+    inl.add_argument("--to", dest="stop", type=float, help="window end, s")
+    inl.add_argument("--span", type=float, help="window by the second vector: this far below its start, V")
+    inl.add_argument("--skip", type=float, default=0.0, help="with --span: start this far below, V")
+    inl.add_argument("--name", default="inl")
+    inl.set_defaults(run=_inl_command)
+
+    cpu = commands.add_parser("cpu", help="analysis time from an ngspice log")
+    cpu.add_argument("file")
+    cpu.set_defaults(run=_cpu_command)
+
+    noise = commands.add_parser("noise", help="LCG noise parts from the noise deck's log")
+    noise.add_argument("file")
+    noise.add_argument("--temp", type=float, required=True, help="simulation temperature, C")
+    noise.add_argument("--cs", type=float, required=True, help="LOFIC capacitor, F")
+    noise.set_defaults(run=_noise_command)
+
+    strobes = commands.add_parser("strobes", help="settling time of the first vector after each edge")
+    strobes.add_argument("file")
+    strobes.add_argument("--edges", required=True, help="edge times, s, separated by commas")
+    strobes.add_argument("--hold", type=float, required=True, help="settled value taken this long after each edge, s")
+    strobes.add_argument("--tol", type=float, required=True, help="half width of the band, V")
+    strobes.add_argument("--name", default="strobe")
+    strobes.add_argument("--overshoot", metavar="NAME", help="also print each edge's overshoot under NAME")
+    strobes.set_defaults(run=_strobes_command)
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+
+    # Build every line before printing so a late failure leaves no figure behind.
+    try:
+        lines = args.run(args)
+    except MeasureError as error:
+        print(f"lofic_measure.py: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

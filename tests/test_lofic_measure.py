@@ -1,0 +1,402 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+HERE = Path(__file__).resolve().parent
+TOOL = HERE.parent / "benches" / "lofic_measure.py"
+sys.path.insert(0, str(TOOL.parent))
+
+import lofic_measure as lm  # noqa: E402
+
+
+def write_wrdata(path, t, *vectors):
+    columns = []
+    for v in vectors:
+        columns += [t, v]
+    np.savetxt(path, np.column_stack(columns), fmt="%.8e")
+    return path
+
+
+def run_tool(*args):
+    return subprocess.run([sys.executable, str(TOOL), *map(str, args)],
+                          capture_output=True, text=True)
+
+
+def exponential(t, t_edge, v0, vf, tau):
+    return np.where(t < t_edge, v0, vf + (v0 - vf) * np.exp(-(t - t_edge) / tau))
+
+
+# READING
+
+def test_read_two_vectors(tmp_path):
+    t = np.linspace(0, 1e-9, 5)
+    path = write_wrdata(tmp_path / "w.txt", t, t * 2, -t)
+    scale, (a, b) = lm.read_wrdata(path, 2)
+    assert np.allclose(scale, t) and np.allclose(a, 2 * t) and np.allclose(b, -t)
+
+
+def test_read_ngspice_file():
+    scale, (v,) = lm.read_wrdata(HERE / "cases" / "rc_step.txt", 1)
+    assert len(scale) == 142 and scale[-1] == pytest.approx(12e-9)
+
+
+@pytest.mark.parametrize("text, count", [
+    ("", 1),
+    ("\n\n", 1),
+    ("0 1\n1e-9 2 3\n", 1),                  # extra column
+    ("0 1\n1e-9\n", 1),                      # short row
+    ("0 1\n1e-9 abc\n", 1),                  # non-number
+    ("0 1\n1e-9 nan\n", 1),                  # non-finite
+    ("0 1\n\n1e-9 2\n", 1),                  # two sweep blocks
+    ("0 1 2\n1e-9 3 4\n", 2),                # single scale, 2 vectors
+    ("0 1 5 2\n1e-9 3 6 4\n", 2),            # scale not repeated
+    ("time v(out)\n0 1\n", 1),               # wr_vecnames header
+])
+def test_read_rejects(tmp_path, text, count):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(path, count)
+
+
+def test_read_missing(tmp_path):
+    with pytest.raises(lm.MeasureError):
+        lm.read_wrdata(tmp_path / "none.txt", 1)
+
+
+# TIMING
+
+@pytest.mark.parametrize("v0, vf", [(1.0, 0.2), (0.2, 1.0)])
+@pytest.mark.parametrize("points", [400, 4001])
+def test_settle_exponential(v0, vf, points):
+    tau, t_edge, tol = 2e-9, 5e-9, 1e-3
+    t = np.linspace(0, 40e-9, points)
+    expected = tau * math.log(abs(v0 - vf) / tol)
+    measured = lm.settle_time(t, exponential(t, t_edge, v0, vf, tau), t_edge, vf, tol)
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("v, expected", [
+    ([1, 0, 0.5, 0, 0.3, 0.05, 0], 4.8),             # small glitch last
+    ([1, 0, 0.3, 0, 0.5, 0.05, 0], 4 + 0.4 / 0.45),  # large glitch last
+    ([1, 0, 0.5, 0, -0.3, -0.05, 0], 4.8),           # last exit below the band
+])
+def test_settle_last_exit(v, expected):
+    t = np.arange(7.0) + 10
+    assert lm.settle_time(t, v, 10.0, 0.0, 0.1) == pytest.approx(expected)
+
+
+def test_settle_inside_at_edge():
+    assert lm.settle_time([0, 1, 2], [1, 0, 0], 1.0, 0.0, 0.1) == 0.0
+
+
+@pytest.mark.parametrize("v, t_edge", [
+    ([1, 0.5, 0.2], 0.0),   # never settles
+    ([1, 0, 0], -1.0),      # edge before the record
+    ([1, 0, 0], 3.0),       # edge after the record
+])
+def test_settle_rejects(v, t_edge):
+    with pytest.raises(lm.MeasureError):
+        lm.settle_time([0, 1, 2], v, t_edge, 0.0, 0.1)
+
+
+def second_order(t, v0, vf, zeta, omega):
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    envelope = np.exp(-zeta * omega * t)
+    shape = np.cos(damped * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * t)
+    return vf - (vf - v0) * envelope * shape
+
+
+@pytest.mark.parametrize("v0, vf", [(0.0, 1.0), (1.5, 0.5)])
+def test_overshoot_second_order(v0, vf):
+    zeta = 0.3
+    t = np.linspace(0, 20e-9, 20001)
+    v = second_order(t, v0, vf, zeta, 2 * math.pi * 0.5e9)
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert lm.overshoot_pct(t, v, 0.0, v0, vf) == pytest.approx(expected, rel=0.005)
+
+
+@pytest.mark.parametrize("v, expected", [
+    ([0, 1.3, 1.0, 1.1, 1.0], 30.0),
+    ([0, 1.1, 1.0, 1.3, 1.0], 30.0),
+    ([0, -0.5, 1.0, 1.05, 1.0], 5.0),   # dip against the step is not overshoot
+    ([0, 0.5, 0.9, 0.99, 1.0], 0.0),
+])
+def test_overshoot_picks_largest(v, expected):
+    assert lm.overshoot_pct(np.arange(5.0), v, 0.0, 0.0, 1.0) == pytest.approx(expected)
+
+
+def test_overshoot_ignores_before_edge():
+    v = [2.0, 0.0, 0.5, 1.0, 1.0]
+    assert lm.overshoot_pct(np.arange(5.0), v, 1.0, 0.0, 1.0) == 0.0
+
+
+def test_overshoot_zero_step():
+    with pytest.raises(lm.MeasureError):
+        lm.overshoot_pct([0, 1, 2], [0, 1, 1], 0.0, 1.0, 1.0)
+
+
+# LINEARITY
+
+def test_inl_parabola():
+    x = np.arange(5.0)
+    assert lm.inl_pct(x, x ** 2) == pytest.approx(12.5)  # fit 4x - 2, residual 2, span 16
+
+
+@pytest.mark.parametrize("bend, expected", [
+    ([0, 0.5, 0, -0.2, 0], 0.37 / 3.72 * 100),
+    ([0, -0.2, 0, 0.5, 0], 0.37 / 4.28 * 100),
+    ([0, -0.5, 0, 0.2, 0], 0.37 / 4.28 * 100),  # worst residual negative
+])
+def test_inl_worst_residual(bend, expected):
+    x = np.arange(5.0)
+    assert lm.inl_pct(x, x + np.array(bend)) == pytest.approx(expected)
+    assert lm.inl_pct(x[::-1], (x + np.array(bend))[::-1]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("x, y", [
+    ([0, 1], [0, 1]),
+    ([0, 1, 2], [0.1, 0.1, 0.1]),
+    ([1, 1, 1], [0, 1, 2]),
+])
+def test_inl_rejects(x, y):
+    with pytest.raises(lm.MeasureError):
+        lm.inl_pct(x, y)
+
+
+# NOISE
+
+def test_rss_and_ktc():
+    assert lm.rss([3, -4]) == pytest.approx(5)
+    assert lm.ktc_uv(1e-15, 26.85) == pytest.approx(2035.18, rel=1e-4)  # 300 K, 1 fF
+    assert lm.ktc_uv(4e-15, 26.85) == pytest.approx(2035.18 / 2, rel=1e-4)
+
+
+# COMMAND LINE
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in stdout.splitlines())}
+
+
+def test_cli_settle_ngspice_rc():
+    result = run_tool("settle", HERE / "cases" / "rc_step.txt", "--edge", 2e-9,
+                      "--final", 1, "--tol", 1e-3, "--start", 0, "--name", "col")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["col_ns"] == pytest.approx(math.log(1000), rel=0.01)  # tau = 1 ns
+    assert values["col_overshoot_pct"] == 0.0
+
+
+def test_cli_inl(tmp_path):
+    t = np.linspace(0, 4e-6, 5)
+    path = write_wrdata(tmp_path / "ramp.txt", t, 0.5 + (np.arange(5.0) ** 2) * 1e-3, t)
+    result = run_tool("inl", path, "--from", 0, "--to", 4e-6)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == pytest.approx({"inl_pct": 12.5, "fs_mv": 16.0})
+
+
+@pytest.mark.parametrize("text", [None, "", "0 1\n1e-9 x\n", "0 1 2\n1e-9 3 4\n", "0 1\n1e-9 0.5\n"])
+def test_cli_fails_without_figures(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    if text is not None:
+        path.write_text(text)
+    for args in (["settle", path, "--edge", 0, "--final", 0, "--tol", 0.1, "--start", 1],
+                 ["inl", path, "--from", 0, "--to", 1e-9]):
+        result = run_tool(*args)
+        assert result.returncode != 0
+        assert "=" not in result.stdout
+        assert result.stderr.strip()
+
+
+# LEVEL WINDOW AND STROBES
+
+def test_inl_level_window_cuts_at_levels(tmp_path):
+    # The level falls 1 V/us from 2 V; the output bends only outside 0.1 to 0.6 V below.
+    t = np.linspace(0, 1e-6, 2001)
+    level = 2.0 - t * 1e6
+    out = 1.0 - 0.8 * t * 1e6
+    out = np.where(level > 1.9, out + 0.05 * (level - 1.9), out)
+    path = write_wrdata(tmp_path / "w.txt", t, out, level)
+    result = run_tool("inl", path, "--span", 0.5, "--skip", 0.1)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["inl_pct"]) < 0.05
+    assert float(figures["fs_mv"]) == pytest.approx(400, rel=1e-3)
+
+
+def test_inl_level_window_short_swing_fails(tmp_path):
+    t = np.linspace(0, 1e-6, 101)
+    path = write_wrdata(tmp_path / "w.txt", t, t, 2.0 - 0.3e6 * t)
+    result = run_tool("inl", path, "--span", 0.5)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_inl_span_needs_level_vector(tmp_path):
+    t = np.linspace(0, 1e-6, 101)
+    path = write_wrdata(tmp_path / "w.txt", t, t)
+    result = run_tool("inl", path, "--span", 0.5)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def strobe_record(edges, taus, t_end):
+    # Each edge starts a decay from 45 mV off towards a new settled value.
+    t = np.linspace(0, t_end, 200001)
+    v = np.full_like(t, 2.0)
+    level = 2.0
+    for edge, tau in zip(edges, taus):
+        after = t >= edge
+        start = level - 0.1
+        level = level - 0.055
+        v[after] = level + (start - level) * np.exp(-(t[after] - edge) / tau)
+    return t, v
+
+
+@pytest.mark.parametrize("taus", [(20e-9, 50e-9), (50e-9, 20e-9)])
+def test_strobes_each_edge(tmp_path, taus):
+    edges = (1e-6, 3e-6)
+    t, v = strobe_record(edges, taus, 5e-6)
+    path = write_wrdata(tmp_path / "w.txt", t, v)
+    result = run_tool("strobes", path, "--edges", "1e-6,3e-6", "--hold", 1.5e-6, "--tol", 0.5e-3)
+    assert result.returncode == 0, result.stderr
+    values = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()]
+    assert all(line.startswith("strobe_ns = ") for line in result.stdout.splitlines())
+    expected = [tau * math.log(0.045 / 0.5e-3) * 1e9 for tau in taus]
+    assert values == pytest.approx(expected, rel=0.01)
+
+
+def test_strobes_hold_past_record_fails(tmp_path):
+    t, v = strobe_record((1e-6,), (20e-9,), 2e-6)
+    path = write_wrdata(tmp_path / "w.txt", t, v)
+    result = run_tool("strobes", path, "--edges", "1e-6", "--hold", 1.5e-6, "--tol", 0.5e-3)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_strobes_garbled_edges_fail(tmp_path):
+    t, v = strobe_record((1e-6,), (20e-9,), 3e-6)
+    path = write_wrdata(tmp_path / "w.txt", t, v)
+    result = run_tool("strobes", path, "--edges", "1e-6,x", "--hold", 1e-6, "--tol", 0.5e-3)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_strobes_overshoot_of_ringing_step(tmp_path):
+    # A falling step of 20 mV with a 30% peak past the final value.
+    t = np.linspace(0, 3e-6, 30001)
+    edge, wn, zeta = 1e-6, 2 * math.pi * 20e6, 0.358
+    wd = wn * math.sqrt(1 - zeta * zeta)
+    x = np.clip(t - edge, 0, None)
+    unit = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(wd * x))
+    # The node first jumps 60 mV down and the loop brings it back 40 mV with ringing.
+    v = np.where(t < edge, 1.5, 1.44 + 0.04 * unit)
+    path = write_wrdata(tmp_path / "w.txt", t, v)
+    result = run_tool("strobes", path, "--edges", "1e-6", "--hold", 1.5e-6, "--tol", 0.5e-3,
+                      "--name", "step", "--overshoot", "overshoot_pct")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    peak = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta * zeta))
+    assert float(figures["overshoot_pct"]) == pytest.approx(peak, rel=0.01)
+    assert peak == pytest.approx(30, abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loop_overshoot_both_directions_and_windows(sign):
+    # Two edges: a plain exponential recovery (no overshoot), then a ringing one.
+    t = np.linspace(0, 4e-6, 40001)
+    v = np.full_like(t, 2.0)
+    first = (t >= 1e-6) & (t < 2e-6)
+    v[first] = 2.0 - sign * (0.01 - 0.006 * (1 - np.exp(-(t[first] - 1e-6) / 20e-9)))
+    x = np.clip(t - 2e-6, 0, None)
+    zeta, wn = 0.5, 2 * math.pi * 20e6
+    wd = wn * math.sqrt(1 - zeta * zeta)
+    unit = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(wd * x))
+    later = t >= 2e-6
+    v[later] = v[first][-1] - sign * (0.01 - 0.006 * unit[later])
+    values = lm.loop_overshoots(t, v, [2e-6, 1e-6], 0.9e-6)
+    peak = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta * zeta))
+    assert values[0] == pytest.approx(0, abs=0.01)
+    assert values[1] == pytest.approx(peak, rel=0.01)
+
+
+def test_loop_overshoot_without_step_fails():
+    t = np.linspace(0, 2e-6, 101)
+    with pytest.raises(lm.MeasureError):
+        lm.loop_overshoots(t, np.ones_like(t), [0.5e-6], 1e-6)
+
+
+# RUN TIME
+
+def test_cpu_takes_last_analysis_time(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nnoise\nTotal analysis time (seconds) = 12.25 \n")
+    result = run_tool("cpu", log)
+    assert result.returncode == 0 and result.stdout.strip() == "cpu_s = 12.25"
+    log.write_text("Total analysis time (seconds) = 12.25\nTotal analysis time (seconds) = 1.5\n")
+    assert run_tool("cpu", log).stdout.strip() == "cpu_s = 1.5"
+
+
+@pytest.mark.parametrize("text", ["", "Total elapsed time (seconds) = 3\n", "Total analysis time (seconds) = x\n"])
+def test_cpu_fails_without_time(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    result = run_tool("cpu", log)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_cpu_missing_log(tmp_path):
+    result = run_tool("cpu", tmp_path / "absent.log")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# NOISE
+
+NOISE_LOG = """read_v = 3.0e-04
+c_on = 1.0e-13
+sf_gain = 1.0
+onoise_total.m.xsf = 2.0e-04
+csy_v = 5.0e-04
+"""
+
+
+def test_noise_parts_known_answer(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(NOISE_LOG)
+    result = run_tool("noise", log, "--temp", 105, "--cs", 4e-14)
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    reset = math.sqrt(2 * 1.380649e-23 * 378.15 / 1e-13) * 1e6
+    bottom = math.sqrt(2) * 500 * 0.4
+    assert figures["read_uv"] == pytest.approx(300)
+    assert figures["reset_uv"] == pytest.approx(reset, rel=1e-4)
+    assert figures["bottom_uv"] == pytest.approx(bottom, rel=1e-4)
+    assert figures["lcg_uv"] == pytest.approx(math.sqrt(300 ** 2 + reset ** 2 + bottom ** 2), rel=1e-4)
+
+
+def test_noise_gain_scales_sampled_terms():
+    half = lm.lcg_noise_uv(3e-4, 1e-13, 0.5, 5e-4, 4e-14, 27)
+    full = lm.lcg_noise_uv(3e-4, 1e-13, 1.0, 5e-4, 4e-14, 27)
+    assert half["reset_uv"] == pytest.approx(full["reset_uv"] / 2)
+    assert half["bottom_uv"] == pytest.approx(full["bottom_uv"] / 2)
+    assert half["read_uv"] == full["read_uv"]
+
+
+@pytest.mark.parametrize("text", [
+    NOISE_LOG.replace("csy_v", "csx_v"),                         # a part missing
+    NOISE_LOG.replace("1.0e-13", "abc"),                         # garbled
+    NOISE_LOG.replace("3.0e-04", "nan"),                         # not finite
+    NOISE_LOG.replace("onoise_total.m.xsf = 2.0e-04", "onoise_total.m.xsel = -1.0e-05"),
+    "",
+])
+def test_noise_fails_on_bad_log(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    result = run_tool("noise", log, "--temp", 105, "--cs", 4e-14)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_noise_cs_above_c_on_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.lcg_noise_uv(3e-4, 1e-13, 1.0, 5e-4, 2e-13, 27)
