@@ -117,14 +117,8 @@ def overshoot_pct(t, v, t_edge, v_start, v_final):
     return float(max(excursion, 0.0) / abs(step) * 100.0) + 0.0
 
 
-def loop_overshoots(t, v, edges, hold):
-    """Overshoot of the loop's own step after each edge, in % of that step.
-
-    A charge step first moves a capacitance multiplier's node past its settled value,
-    before the loop has answered. The loop's step therefore runs from the farthest point
-    after the edge to the value hold seconds later, and only a swing past that value
-    counts.
-    """
+def step_overshoots(t, v, edges, hold):
+    """Overshoot after each edge, in % of the step from the edge to hold seconds later."""
     values = []
     for edge in sorted(edges):
         end = edge + hold
@@ -133,11 +127,7 @@ def loop_overshoots(t, v, edges, hold):
         inside = (t >= edge) & (t <= end)
         cut_t = np.concatenate(([edge], t[inside], [end]))
         cut_v = np.concatenate(([np.interp(edge, t, v)], v[inside], [np.interp(end, t, v)]))
-        final = cut_v[-1]
-        far = int(np.argmax(np.abs(cut_v - final)))
-        if far == len(cut_v) - 1 or cut_v[far] == final:
-            raise MeasureError(f"no step after the edge at {edge:g} s")
-        values.append(overshoot_pct(cut_t[far:], cut_v[far:], cut_t[far], cut_v[far], final))
+        values.append(overshoot_pct(cut_t, cut_v, edge, cut_v[0], cut_v[-1]))
     return values
 
 
@@ -253,6 +243,33 @@ def lcg_noise_uv(read_v, c_on, gain, csy_v, cs, temp_c):
     return parts
 
 
+# CODES
+
+def code_ratios(text):
+    """{code: ratio} from the `code_ratio = CODE RATIO` lines of the core deck's log."""
+    ratios = {}
+    for line in text.splitlines():
+        name, equals, rest = line.partition("=")
+        if not equals or name.strip() != "code_ratio":
+            continue
+        words = rest.split()
+        try:
+            code, ratio = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"garbled line {line.strip()!r}") from None
+        if not 0 < ratio < 10:
+            raise MeasureError(f"code {code} has ratio {ratio:g}, which no working core gives")
+        ratios[code] = ratio
+    if sorted(ratios) != list(range(16)):
+        raise MeasureError(f"the log holds ratios for codes {sorted(ratios)}, not 0 to 15")
+    return ratios
+
+
+def best_code(ratios, target=1.6):
+    """The code whose ratio lies nearest the target; the lower code on an exact tie."""
+    return min(sorted(ratios), key=lambda code: abs(ratios[code] - target))
+
+
 # RUN TIME
 
 def analysis_seconds(text):
@@ -318,7 +335,7 @@ def _strobes_command(args):
     times = strobe_times(t, v, edges, args.hold, args.tol)
     lines = [_figure(f"{args.name}_ns", value * 1e9) for value in times]
     if args.overshoot:
-        lines += [_figure(args.overshoot, value) for value in loop_overshoots(t, v, edges, args.hold)]
+        lines += [_figure(args.overshoot, value) for value in step_overshoots(t, v, edges, args.hold)]
     return lines
 
 

@@ -283,15 +283,19 @@ def test_strobes_garbled_edges_fail(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-def test_strobes_overshoot_of_ringing_step(tmp_path):
-    # A falling step of 20 mV with a 30% peak past the final value.
-    t = np.linspace(0, 3e-6, 30001)
-    edge, wn, zeta = 1e-6, 2 * math.pi * 20e6, 0.358
+def ringing(t, edge, zeta):
+    wn = 2 * math.pi * 20e6
     wd = wn * math.sqrt(1 - zeta * zeta)
     x = np.clip(t - edge, 0, None)
-    unit = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(wd * x))
-    # The node first jumps 60 mV down and the loop brings it back 40 mV with ringing.
-    v = np.where(t < edge, 1.5, 1.44 + 0.04 * unit)
+    return 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(wd * x))
+
+
+def test_strobes_overshoot_of_ringing_step(tmp_path):
+    # A node that first dips 10 mV against the step, then rises 40 mV with a 30% peak.
+    t = np.linspace(0, 3e-6, 300001)
+    edge, zeta = 1e-6, 0.358
+    x = np.clip(t - edge, 0, None) / 2e-9
+    v = 1.5 + 0.04 * ringing(t, edge, zeta) - 0.01 * x * np.exp(1 - x)
     path = write_wrdata(tmp_path / "w.txt", t, v)
     result = run_tool("strobes", path, "--edges", "1e-6", "--hold", 1.5e-6, "--tol", 0.5e-3,
                       "--name", "step", "--overshoot", "overshoot_pct")
@@ -303,28 +307,21 @@ def test_strobes_overshoot_of_ringing_step(tmp_path):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_loop_overshoot_both_directions_and_windows(sign):
-    # Two edges: a plain exponential recovery (no overshoot), then a ringing one.
+def test_step_overshoots_each_window(sign):
+    # A clean step, then a ringing one; each window sees only its own edge.
     t = np.linspace(0, 4e-6, 40001)
-    v = np.full_like(t, 2.0)
-    first = (t >= 1e-6) & (t < 2e-6)
-    v[first] = 2.0 - sign * (0.01 - 0.006 * (1 - np.exp(-(t[first] - 1e-6) / 20e-9)))
-    x = np.clip(t - 2e-6, 0, None)
-    zeta, wn = 0.5, 2 * math.pi * 20e6
-    wd = wn * math.sqrt(1 - zeta * zeta)
-    unit = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(wd * x))
-    later = t >= 2e-6
-    v[later] = v[first][-1] - sign * (0.01 - 0.006 * unit[later])
-    values = lm.loop_overshoots(t, v, [2e-6, 1e-6], 0.9e-6)
-    peak = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta * zeta))
+    v = 2.0 + sign * 0.01 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 20e-9))
+    v = v + sign * 0.01 * ringing(t, 2e-6, 0.5)
+    values = lm.step_overshoots(t, v, [2e-6, 1e-6], 0.9e-6)
+    peak = 100 * math.exp(-0.5 * math.pi / math.sqrt(0.75))
     assert values[0] == pytest.approx(0, abs=0.01)
     assert values[1] == pytest.approx(peak, rel=0.01)
 
 
-def test_loop_overshoot_without_step_fails():
+def test_step_overshoot_without_step_fails():
     t = np.linspace(0, 2e-6, 101)
     with pytest.raises(lm.MeasureError):
-        lm.loop_overshoots(t, np.ones_like(t), [0.5e-6], 1e-6)
+        lm.step_overshoots(t, np.ones_like(t), [0.5e-6], 1e-6)
 
 
 # RUN TIME
@@ -351,7 +348,7 @@ def test_cpu_missing_log(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-# NOISE
+# LCG NOISE
 
 NOISE_LOG = """read_v = 3.0e-04
 c_on = 1.0e-13
@@ -400,3 +397,40 @@ def test_noise_fails_on_bad_log(tmp_path, text):
 def test_noise_cs_above_c_on_fails():
     with pytest.raises(lm.MeasureError):
         lm.lcg_noise_uv(3e-4, 1e-13, 1.0, 5e-4, 2e-13, 27)
+
+
+# CODES
+
+def ratio_log(ratios):
+    return "".join(f"code_ratio = {code} {ratio}\n" for code, ratio in ratios.items())
+
+
+def test_best_code_nearest_either_side():
+    below = {code: 1.40 + 0.02 * code for code in range(16)}   # 1.60 at code 10
+    assert lm.best_code(below) == 10
+    shifted = {code: ratio + 0.012 for code, ratio in below.items()}   # 1.592 at 9, 1.612 at 10
+    assert lm.best_code(shifted) == 9
+    shifted = {code: ratio - 0.012 for code, ratio in below.items()}   # 1.588 at 10, 1.608 at 11
+    assert lm.best_code(shifted) == 11
+
+
+def test_best_code_order_does_not_matter():
+    ratios = {code: 1.45 + 0.013 * code for code in range(16)}
+    backwards = dict(reversed(list(ratios.items())))
+    assert lm.best_code(ratios) == lm.best_code(backwards) == 12
+
+
+def test_code_ratios_reads_every_code():
+    ratios = {code: 1.4 + 0.015 * code for code in range(16)}
+    assert lm.code_ratios(ratio_log(ratios)) == pytest.approx(ratios)
+
+
+@pytest.mark.parametrize("text", [
+    ratio_log({code: 1.5 for code in range(15)}),                          # a code missing
+    ratio_log({code: 1.5 for code in range(16)}).replace("1.5\n", "x\n", 1),  # garbled
+    ratio_log({code: (-1.5 if code == 3 else 1.5) for code in range(16)}),   # a failed measure
+    "",
+])
+def test_code_ratios_rejects(text):
+    with pytest.raises(lm.MeasureError):
+        lm.code_ratios(text)

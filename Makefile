@@ -1,0 +1,64 @@
+NGSPICE  ?= ngspice
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/lofic.toml
+
+CORNER ?= tt
+TEMP   ?=
+VDD2   ?=
+
+BUILD   := build
+COSIM   := $(BUILD)/lofic_ctrl_cosim.so
+RTL     := rtl/lofic_ctrl.sv rtl/lofic_ctrl_cosim.sv
+
+# Flags from the caller's environment could bring in -march=native, which gcc 12.2
+# miscompiles on some hosts, so the build never sees them.
+unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
+
+.PHONY: build deps sim cal check clean
+
+build: $(COSIM)
+
+# The measurement scripts need numpy, the tests pytest.
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+# vlnggen names the library after the first source ending in .v, so the wrapper is
+# linked into the build folder under that extension.
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	ln -s ../../rtl/lofic_ctrl_cosim.sv $(BUILD)/cosim/lofic_ctrl_cosim.v
+	cd $(BUILD)/cosim && $(NGSPICE) vlnggen -- +systemverilogext+v --top-module lofic_ctrl_cosim \
+		lofic_ctrl_cosim.v ../../rtl/lofic_ctrl.sv
+	cp $(BUILD)/cosim/lofic_ctrl_cosim.so $@
+
+# RANGE CHECKS
+# The corner names the process; TEMP and VDD2 must lie inside the specification.
+PROCESS_tt := tt
+PROCESS_ss := ss_cold
+PROCESS_ff := ff_hot
+RUN_CORNER := $(or $(PROCESS_$(CORNER)),$(filter tt ss_cold ff_hot,$(CORNER)))
+AT := $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD2),vdd=$(VDD2)))
+
+define check_range
+	@test -n "$(RUN_CORNER)" || { echo "CORNER=$(CORNER): use tt, ss or ff" >&2; exit 2; }
+	@test -z "$(TEMP)" || $(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(not -40 <= t <= 105)" 2>/dev/null \
+		|| { echo "TEMP=$(TEMP): the specification covers -40 to 105 C" >&2; exit 2; }
+	@test -z "$(VDD2)" || $(PYTHON) -c "import sys; v = float('$(VDD2)'); sys.exit(not 3.135 <= v <= 3.465)" 2>/dev/null \
+		|| { echo "VDD2=$(VDD2): the specification covers 3.135 to 3.465 V" >&2; exit 2; }
+endef
+
+sim: $(COSIM) deps
+	$(check_range)
+	$(SIGNOFF) sim $(CONFIG) sim --corner $(RUN_CORNER) $(foreach item,$(AT),--at $(item))
+
+cal: $(COSIM) deps
+	$(check_range)
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(RUN_CORNER) $(foreach item,$(AT),--at $(item))
+
+check: deps
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

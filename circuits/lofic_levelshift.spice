@@ -1,0 +1,30 @@
+.subckt lofic_levelshift IN OUT OUTB VLO VDDL VDD2 VSS
+
+* INPUT INVERTER (VDDL)
+XMPI INB IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for a balanced edge
+XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ minimum width
+
+* CROSS-COUPLED STAGE (VDD2)
+* The pull-downs see only VDDL on their gates, so they are sized to win against the
+* long PMOS loads at VDDL = 1.62 V with the slow corner in mind.
+XMNA XB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ overpowers the PMOS load
+XMNB X INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ overpowers the PMOS load
+XMPA XB X VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak load, long channel
+XMPB X XB VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak load, long channel
+
+* OUTPUT INVERTERS (VDD2 to VLO)
+* The NMOS sources sit on VLO while their bodies stay on the substrate, so the pull-downs
+* are made wide enough for the body effect at VLO = 1.2 V.
+XMPO OUT XB VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 20 fF rise under 5 ns
+XMNO OUT XB VLO VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 20 fF fall with 2 V of drive
+XMPOB OUTB X VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ same as OUT
+XMNOB OUTB X VLO VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ same as OUT
+
+* WIRE LOADS
+CWINB INB VSS 0.5f
+CWX X VSS 1f
+CWXB XB VSS 1f
+CWOUT OUT VSS 2f
+CWOUTB OUTB VSS 2f
+
+.ends lofic_levelshift

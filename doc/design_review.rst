@@ -1,0 +1,183 @@
+Design review
+=============
+
+The plan was reviewed before design, and a second review of the plan followed. Both
+worked concrete cases by hand, without simulation. The table keeps each failing case
+that held, the fix that the design carries, the test or run that covers it, and where
+that stands now. Figures are from the schematic with estimated wire loads, after trim,
+from ``signoff run signoff/lofic.toml`` unless the row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - SG as a 5 V NMOS with its gate at VDD2 passes at most 1.6 V at ss, -40 C, so
+       CSX never reaches VRST and FD and CSX stop sharing charge near the top.
+     - fatal
+     - SG is a CMOS pair (g5v0d10v5), with SG and SGB from one level shifter.
+     - settle bench (``sg_ns``, SG closing at the top of the range, ss_cold); sim bench
+       (``fd_csx_mv``, FD minus CSX after SG closes, every corner)
+     - met
+   * - 2
+     - Injector bottoms stepped up from 0 raise CSX and push NG1 into triode in the on
+       phase.
+     - fatal
+     - Bottoms rest at VINJ through reset and step to 0.
+     - cal bench prints ``drop_off_mv`` and ``drop_on_mv`` with their sign (a fall of
+       COL is positive)
+     - met
+   * - 3
+     - NG2 as binary-weighted parallel fingers puts 120 to 850 fF on CSY.
+     - fatal
+     - NG2 is one 0.5 um wide stack of a base and 1, 2, 4, 8 unit segments, each bypassed
+       by a PMOS switch, in an isolated p-well tied to CSY.
+     - settle bench at code 15 down to the bottom of the range; power bench
+     - met
+   * - 4
+     - The replica fixes NG1's current, not its overdrive, and the follower's body effect
+       puts COL under the sink's 0.35 V at the bottom of the range at ss_cold.
+     - serious
+     - VFBS = 0.45 V, replica at NG1's current density, follower in an isolated p-well
+       tied to its source (second lever of the plan).
+     - sim bench operating points at each corner (doc/operating_points.rst); the
+       crossing ff, 105 C, 3.135 V over all codes is not run yet
+     - met at the three corners; crossing listed in signoff/pending
+   * - 5
+     - A truncating search after two separate resets can land 2 LSB from the best code.
+     - serious
+     - Each sampling capacitor is clamped at its own phase's reset level, so drops are
+       compared. The search runs twice with the roles exchanged (see case 4 of the
+       second review).
+     - codes bench, every corner
+     - see signoff/pending for the corners not met
+   * - 6
+     - A request mid-integration, or a search before the biases exist, publishes a wrong
+       code.
+     - serious
+     - A search starts only with IDLE and T_RST high and PGOOD settled; a search whose
+       comparator never changed raises CAL_FAIL and keeps the previous code.
+     - sim bench (request at 50 us, during the exposure, starts after the next read at
+       ``requested_start_us``; VDD2 ramps last); cal bench (VDDL ramps last);
+       tests/tb_lofic_ctrl.sv (stuck comparator, request during exposure, abort)
+     - met
+   * - 7
+     - Resetting FD at readout loses FD's share of the overflow.
+     - minor
+     - FD is sampled without a reset after SG opens; HCG is the difference across the
+       transfer.
+     - sim bench prints the photocharge ratio beside ``injected_ratio``
+     - met
+   * - 8
+     - Fully-on 5 V switches give negative thermal noise in .noise.
+     - minor
+     - The noise bench lists every device's part. None was negative at the LCG read
+       point, and the noise measurement fails if one is. No 4kTR substitution was
+       needed, so none is made.
+     - noise bench
+     - met; substitution not built
+   * - 9
+     - Strobe settling depends on how fast light fills the range.
+     - serious
+     - The settle bench fills the range in ten strobe periods, the fastest that the
+       datasheet allows.
+     - settle bench (``strobe_ns``, ten strobes, ss_cold)
+     - met on the schematic; extracted figure listed in signoff/pending
+   * - 10
+     - The feedback-off pass leaves the range if the on drop exceeds 0.31 V.
+     - minor
+     - The sim exposure keeps the feedback-on drop near 0.28 V.
+     - sim bench (``csx_low_off``)
+     - met
+   * - 11
+     - 45 deck runs fit 30 minutes only below 1.6 CPU minutes each.
+     - minor
+     - Every bench prints ``cpu_s``; the CI log shows them.
+     - .ci/run log
+     - the cal and sim decks take 3 to 14 CPU minutes; see README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - A shutter reset with FBEN low after full-range strobes leaves a false signal of
+       about half the range in the next dark exposure.
+     - serious
+     - With T_FBOFF low the controller forces FBEN on while the timing asserts RST,
+       holds RST until FBEN has been on for four clocks, and keeps FBEN one clock past
+       RST.
+     - sim bench (bright exposure, shutter reset with FBEN low in the timing, dark
+       exposure, ``dark_mv``); tests/tb_lofic_ctrl.sv
+     - met
+   * - 2
+     - A deferred calibration can start in a reset inside a frame.
+     - serious
+     - IDLE alone permits a search, together with T_RST; a search is aborted and stays
+       pending if either falls.
+     - sim bench; tests/tb_lofic_ctrl.sv (request during exposure, abort on IDLE)
+     - met; a request in the last idle cycle is not tested yet
+   * - 3
+     - The extracted settling rows would be judged on the schematic, with no DRC or LVS
+       gate on the core.
+     - serious
+     - A configuration of kind analog with lofic_core as its drawn block holds
+       settle_sg, settle_strobe and inl_stretch on the extracted netlist.
+     - not built: the core is not drawn yet
+     - listed in signoff/pending
+   * - 4
+     - Preamp offset puts many parts outside 1 LSB, and the code row runs without
+       mismatch.
+     - serious
+     - The search runs twice with CA and CB exchanging roles and with the order of the
+       phases reversed, and averages the codes.
+     - codes bench at every corner; ratio_sigma (20 mismatch samples of cal)
+     - codes over mismatch seeds not run (CPU time); listed in signoff/pending
+
+Found during the first cut
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 34 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CA's held input moves by about 3 % of CB's step through the pair's gate
+       capacitance, with the same sign in both passes while the off phase always came
+       first.
+     - serious
+     - Phase order reversed in the second pass, CB cleared in the first phase's reset,
+       hold capacitors raised to 600 fF (doc/notes/search-first-phase-disturbed.md).
+     - cal and codes benches
+   * - The trim range put the best code at 12 to 15 at every corner, so one pass of the
+       search ran into a code end.
+     - serious
+     - NG2 lengthened (A from 1.25 to 1.7); best code near 6 to 7.
+     - codes bench
+   * - Turning the strobe off lets NG2's gate charge flow onto CSY, which lifts CSX by
+       about 0.1 V between strobes.
+     - minor
+     - None yet. The charge returns at the next strobe and at readout, which keep FBEN
+       on, so reads are not affected. It adds to the error each strobe starts from.
+     - settle bench (included in ``strobe_ns``)

@@ -1,0 +1,73 @@
+# cadet-lofic
+
+cadet-lofic is one column of a lateral-overflow (LOFIC) HDR pixel for automotive image
+sensors, designed at transistor level on SKY130. Overflow charge lands on a 40 fF MIM
+capacitor CS between the floating node CSX and its bottom plate CSY. A common-source
+stage NG1, with its gate on CSX and an NMOS diode load NG2, lifts CSY as CSX falls, so
+CS acts as (1 + αA)·CS. A 4-bit calibration sets NG2's length, and with it the
+extension ratio, to 1.60 from -40 C to 105 C. It runs at power-up and on a request pin.
+
+## Block diagram
+
+```
+                 VRST (lofic_vrst: NG1 replica)          VDDFB
+                   |                                       |  header (FBENB)
+  PD -TG- FD -SG(CMOS)- CSX ========CS 40 fF======== CSY <-- NG2 stack: base + 1,2,4,8 units,
+               |         |  |                        |       PMOS bypasses on FE0..FE3
+              SF        PRST +-- injector 5u + 8u     +-- NG1 -- FBEN switch -- VFBS 0.45 V
+               |              (bottoms VINJ -> 0)     +-- YCL clamp (FBOFF)
+              SEL
+               |
+  COL ---------+---- self-cascode sink (IBN)
+   |
+   +-- SA -- CA 300 fF --+-- PMOS preamp (IBP) -- StrongARM + SR latch -- CMP --+
+   +-- SB -- CB 300 fF --+                                                       |
+                                                                                 v
+  bench timing -> lofic_ctrl (SystemVerilog, 10 MHz) -> kit buf_2 -> lofic_levelshift -> pixel
+```
+
+| Block | File | Contents |
+|---|---|---|
+| lofic_pixel | circuits/lofic_pixel.spice | TG, PMOS reset gate, CMOS SG, follower in an isolated well, SEL, CS |
+| lofic_feedback | circuits/lofic_feedback.spice | NG1 and its FBEN switch, NG2 stack with bypasses and header, YCL |
+| lofic_injector | circuits/lofic_injector.spice | 13 unit MIMs in a 5 and an 8 group, drivers on VINJ |
+| lofic_sink | circuits/lofic_sink.spice | self-cascode 2 uA column sink |
+| lofic_vrst | circuits/lofic_vrst.spice | NG1 replica that sets VRST, 0.5 pF decoupling |
+| lofic_preamp | circuits/lofic_preamp.spice | sampling and hold capacitors, clamps, PMOS pair with poly loads |
+| lofic_latch | circuits/lofic_latch.spice | StrongARM latch and SR latch (1.8 V) |
+| lofic_levelshift | circuits/lofic_levelshift.spice | 1.8 V to VDD2 shifter with a selectable low rail |
+| lofic_core, lofic_column | circuits/lofic_core.spice, circuits/lofic_column.spice | .include levels above the leaves |
+| lofic_ctrl | rtl/lofic_ctrl.sv | calibration search and timing pass-through |
+
+The photodiode is a bench model (benches/lofic_pd.spice), outside the IP.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs ngspice 45 with Verilator 5 (for d_cosim through `ngspice vlnggen`),
+Icarus Verilog, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run
+signoff/lofic.toml` judges the design. Only a last line of SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
+
+## Set-up and use
+
+On a fresh machine two commands do all the set-up:
+
+```
+make sim      # builds the controller and runs the whole column at the typical corner
+make check    # the unit tests (measurement code and the controller's own bench)
+```
+
+`make sim CORNER=ss TEMP=-40 VDD2=3.135` runs another corner (CORNER is tt, ss or ff);
+a value outside the specification's ranges stops with an error before anything runs.
+`make cal CORNER=ff TEMP=105` runs the power-up calibration alone and prints the code
+and the trimmed ratio. `make build` builds the controller library for d_cosim.
+`bash .ci/run` runs what CI runs.
+
+The targets `make extract`, `make model-check` and `make sweep-supply` are not built
+yet, and neither are the model, the logic bench, the reset test, the OpenROAD flow and
+the layout. signoff/pending lists them.
