@@ -4,7 +4,7 @@ inl: overflow linearity over 0.5 V of CSX below reset, feedback on, mid code
 
 * TIMING
 * The feedback stays on, as during readout, while a constant photocurrent fills the
-* photodiode and then overflows through the 0.5 V range in about 25 us.
+* photodiode and then overflows through the 0.5 V range in about 22 us.
 vrst rst_l 0 pwl(0 1 1u 1 1.002u 0)
 vsg sg_l 0 1
 vsel sel_l 0 1
@@ -13,7 +13,7 @@ vfboff fboff_l 0 0
 vinj5 inj5_l 0 0
 vinj8 inj8_l 0 0
 vfben fben_l 0 1
-iph pd 0 pwl(0 0 1u 0 1.002u 3.3n)
+iph pd 0 pwl(0 0 1u 0 1.002u 3.8n)
 
 .tran 5n 30u
 .control

@@ -11,10 +11,12 @@ xhd NGT FBENB VDDFB VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd
 
 * DIODE LOAD NG2
 * One 0.5 um wide stack in an isolated p-well tied to CSY. A = sqrt(L2/L1) for equal
-* widths, and L2 runs from 11.2 um (code 0, A = 1.25) to 20.6 um (code 15, A = 1.7)
+* widths, and L2 runs from 11.2 um (code 0, A = 1.25) to 19.6 um (code 15, A = 1.66)
 * in 0.63 um units. The trim range is centred on the A of about 1.47 that every
-* corner needs for a ratio of 1.60.
-xs3 NGT NGT N2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=5.04 ad=0.3 as=0.15 pd=2.2 ps=1.1
+* corner needs for a ratio of 1.60. The eight-unit segment is drawn 4.0 um long, not
+* 5.04 um, because the bypass switches leave the short segments weaker than their
+* length, and a full-length segment made the step from code 7 to 8 five LSB wide.
+xs3 NGT NGT N2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4.0 ad=0.3 as=0.15 pd=2.2 ps=1.1
 xs2 N2 NGT N1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2.52 ad=0.15 as=0.15 pd=1.1 ps=1.1
 xs1 N1 NGT N0 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.26 ad=0.15 as=0.15 pd=1.1 ps=1.1
 xs0 N0 NGT NB CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.63 ad=0.15 as=0.15 pd=1.1 ps=1.1

@@ -17,8 +17,9 @@ xu12 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xu13 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * BOTTOM-PLATE DRIVERS
-* Inverters on VINJ, PMOS wells on VINJ too. A low INJ holds the bottoms at VINJ, a high one steps them to 0,
-* so the injected charge only ever pulls CSX down. Minimum devices give 2 to 5 ns edges.
+* Inverters on VINJ, with the PMOS wells on VINJ too. A low INJ holds the bottoms at
+* VINJ and a high one steps them to 0, so the injected charge only ever pulls CSX down.
+* Minimum devices give 2 to 5 ns edges.
 xp5 B5 INJ5 VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xn5 B5 INJ5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xp8 B8 INJ8 VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2

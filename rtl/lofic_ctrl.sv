@@ -123,7 +123,7 @@ module lofic_ctrl #(
     pending_next   = pending;
     finish         = 1'b0;
     decided        = (cmp_sync ^ pass) ? trial : work;
-    code_mean      = 4'((5'(code0) + 5'(decided)) >> 1);
+    code_mean      = 4'((5'(code0) + 5'(decided) + 5'd1) >> 1);  // rounds up, as each truncating pass rounds down
 
     case (state)
       S_PASS: begin

@@ -1,0 +1,20 @@
+# Overflow INL at ss_cold
+
+The inl bench reads 7.2 % at ss_cold against the 3 % limit, while tt (0.13 %) and ff_hot
+(0.07 %) are far inside it.
+
+Cause: NG1 and NG2 carry the same current, and A = gm1/gm2 equals the square root of
+their W/L ratio only in strong inversion. At -40 C the replica sets NG1's overdrive at
+reset to about 0.7 V (Vgs - Vth), and 0.5 V further down the range only about 0.2 V
+remains, with NG1 at about 0.1 uA. Both devices then enter moderate inversion, A
+falls towards 1, and the extended capacitance drops by 15 % over the last tenth of the
+range (183 fF at the top, 152 fF at the bottom).
+
+Attempt 1: NG1, its replica and the NG2 stack 1.55 times longer (more overdrive at the
+same current) with VFBS lowered to 0.35 V to keep NG1 saturated. INL at ss_cold read
+7.96 %, and the larger NG1 gate lowered α so that the trim range no longer reached
+1.60 at ss_cold. Reverted.
+
+Still open. The levers left are a replica current that rises at cold (NG1's reset
+current, and with it the branch current, is capped by the 20 nA row at tt) and a
+shorter CSX range at cold.
