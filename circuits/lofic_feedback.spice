@@ -7,7 +7,7 @@ xng1 CSY CSX NS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=7.14 ad=0.3 as=0.3 pd=
 xsw NS1 FBEN VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * HEADER
-xhd NGT FBENB VDDFB VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xhd NGT FBENB VDDFB VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ drops under 10 mV at 1.3 uA
 
 * DIODE LOAD NG2
 * One 0.5 um wide stack in an isolated p-well tied to CSY. A = sqrt(L2/L1) for equal
@@ -31,7 +31,7 @@ xp1 N1 FE1 N0 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 p
 xp0 N0 FE0 NB VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * BOTTOM-PLATE CLAMP
-xycl CSY FBOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xycl CSY FBOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ ties CSY down within a few ns
 
 * WELL AND WIRE LOADS
 * The isolated p-well hangs on CSY. The stack folds into four rows, so the well

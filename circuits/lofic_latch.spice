@@ -1,15 +1,16 @@
 .subckt lofic_latch INP INN LATCH CMP VDDL VSS
 
 * STRONGARM
-xtail tail LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail tail LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short and wide for a fast start
 xin_p midp INP tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 um2, about 4 mV pair offset sigma
 xin_n midn INN tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 um2, about 4 mV pair offset sigma
-xcross_np setb resetb midp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcross_nn resetb setb midn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcross_pp setb resetb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcross_pn resetb setb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcross_np setb resetb midp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length for regeneration speed
+xcross_nn resetb setb midn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length for regeneration speed
+xcross_pp setb resetb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the NMOS pair
+xcross_pn resetb setb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the NMOS pair
 
 * PRECHARGE
+* Minimum devices: 100 ns of precharge leaves them ample time.
 xpre_sp setb LATCH VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpre_sn resetb LATCH VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpre_mp midp LATCH VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -28,6 +29,7 @@ xiso_reset2_p resetn reset VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xiso_reset2_n resetn reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SR LATCH
+* Twice minimum width, so the state flips in well under a nanosecond.
 * setn falls when INP > INN and sets q. Both inputs stay high during precharge, which holds the state.
 xnand_q_p1 q setn VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnand_q_p2 q qb VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -39,6 +41,7 @@ xnand_qb_n1 qb resetn nandqb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 a
 xnand_qb_n2 nandqb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * OUTPUT BUFFER
+* Drives the adc bridge or a logic input with a few fF.
 xbuf_p CMP qb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xbuf_n CMP qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

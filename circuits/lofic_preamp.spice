@@ -4,7 +4,7 @@
 * The IBP diode (about 0.84 V) is also the clamp level of both inputs.
 xbias_diode IBP IBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 4 uA reference
 xbias_sink pbias IBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/8 of IBP, 0.5 uA
-xbias_pdiode pbias pbias VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_pdiode pbias pbias VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, for mirror accuracy
 xtail tail pbias VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3.4 uA, 8 uA block total with IBP
 
 * INPUT PAIR
@@ -14,8 +14,8 @@ xpair_n drainp inn tail VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=2
 
 * CASCODES
 * Without them the output swing reaches the floating inputs through the 21 fF Cgd of the pair.
-xcasc_p OUTN VSS drainn VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcasc_n OUTP VSS drainp VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcasc_p OUTN VSS drainn VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, little Vds taken from the pair
+xcasc_n OUTP VSS drainp VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, little Vds taken from the pair
 
 * LOADS
 * Poly loads, because a triode MOS load of this value has about 50 fF of gate-to-channel
@@ -26,8 +26,8 @@ xload_n OUTN VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=86 $ 630 kOhm, 1.1 V at 1
 * SWING CLAMP
 * A fully steered tail would lift one output to about 2.1 V. These diodes limit the
 * differential swing so both outputs stay below 1.8 V, and carry no current near balance.
-xclamp_p OUTP OUTP OUTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xclamp_n OUTN OUTN OUTP VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclamp_p OUTP OUTP OUTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off within 0.5 V of balance
+xclamp_n OUTN OUTN OUTP VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off within 0.5 V of balance
 
 * SAMPLING CAPACITORS
 xcap_a inp bota sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF

@@ -2,10 +2,10 @@
 
 * CURRENT INPUT
 * IBR (4 uA) flows into an NMOS diode and is turned round by a 1:1 PMOS mirror.
-xin IBR IBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmn PG IBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xpd PG PG VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xpm VRST PG VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xin IBR IBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 2 um long for mirror accuracy
+xmn PG IBR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 2 um long for mirror accuracy
+xpd PG PG VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 2 um long for mirror accuracy
+xpm VRST PG VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 2 um long for mirror accuracy
 
 * NG1 REPLICA
 * Three NG1 copies and three source switches at 4 uA put each copy at NG1's reset

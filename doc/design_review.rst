@@ -59,7 +59,7 @@ First review
        compared. The search runs twice with the roles exchanged (see case 4 of the
        second review).
      - codes bench, every corner
-     - see signoff/pending for the corners not met
+     - met (0 LSB at tt, ss_cold and ff_hot)
    * - 6
      - A request mid-integration, or a search before the biases exist, publishes a wrong
        code.
@@ -91,7 +91,7 @@ First review
      - The settle bench fills the range in ten strobe periods, the fastest that the
        datasheet allows.
      - settle bench (``strobe_ns``, ten strobes, ss_cold)
-     - met on the schematic; extracted figure listed in signoff/pending
+     - met on the schematic (136 ns); extracted figure listed in signoff/pending
    * - 10
      - The feedback-off pass leaves the range if the on drop exceeds 0.31 V.
      - minor
@@ -175,9 +175,32 @@ Found during the first cut
      - serious
      - NG2 lengthened (A from 1.25 to 1.7); best code near 6 to 7.
      - codes bench
+   * - With T_FBOFF raised inside a feedback-on reset, FBEN stayed forced while YCL
+       clamped CSY, and the feedback-off exposure read 7 % too much signal.
+     - serious
+     - A high T_FBOFF ends the forcing at once
+       (doc/notes/fben-forced-after-mode-change.md).
+     - sim bench (photocharge ratio against ``injected_ratio``); tests/tb_lofic_ctrl.sv
+   * - The step from code 7 to 8 was five LSB wide, because the bypass switches leave
+       the short segments weaker than their length, and the averaged code fell 2 LSB
+       from the best at ss_cold.
+     - serious
+     - The eight-unit segment is drawn 4.0 um long, and the average of the two passes
+       rounds up.
+     - codes bench
+   * - Overflow INL reads 7.2 % at ss_cold. NG1 and NG2 leave strong inversion at the
+       bottom of the range at -40 C, and A falls.
+     - serious
+     - Open after one attempt (doc/notes/inl-cold-moderate-inversion.md).
+     - inl bench; listed in signoff/pending
+   * - FD steps down by about 0.28 V when SG opens, so the HCG read starts low and can
+       reach the column sink's compliance.
+     - serious
+     - Open (doc/notes/hcg-sg-injection.md). The LCG reads are not affected.
+     - sim bench (``hcg_mv``)
    * - Turning the strobe off lets NG2's gate charge flow onto CSY, which lifts CSX by
-       about 0.1 V between strobes.
+       0.1 to 0.25 V between strobes.
      - minor
-     - None yet. The charge returns at the next strobe and at readout, which keep FBEN
-       on, so reads are not affected. It adds to the error each strobe starts from.
+     - Open (doc/notes/strobe-off-charge-on-csy.md). The charge returns at the next
+       strobe and at readout, which keep FBEN on, so reads are not affected.
      - settle bench (included in ``strobe_ns``)

@@ -43,7 +43,36 @@ The photodiode is a bench model (benches/lofic_pd.spice), outside the IP.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads, in the whole `signoff run
+signoff/lofic.toml` made on 2026-12-20 from the sources of this commit. Its verdict was
+SIGNOFF OPEN: every failing row is listed in signoff/pending. No layout exists yet, so
+no figure is extracted. The ratios and the code error are after trim, since the sim,
+cal and codes benches run the calibration first. The inl, power and noise benches run
+at the fixed code 8 and the settle bench at code 15, with no calibration.
+
+| Row | Limit | Figure | Worst corner | Bench |
+|---|---|---|---|---|
+| Extension ratio from photocharge, typical | 1.50 to 1.70 | 1.595 | tt | sim |
+| Extension ratio from photocharge, every corner | 1.50 to 1.70 | 1.593 to 1.599 | ss_cold | sim |
+| Extension ratio, injected charge, every corner | 1.50 to 1.70 | 1.596 to 1.602 | ss_cold | cal |
+| Mismatch sigma of the ratio over its mean, 20 fixed seeds | at most 3 % | 0.50 % | tt | cal |
+| Overflow INL over 0.5 V below reset | at most 3 % | 7.15 % (tt 0.13 %, ff_hot 0.07 %), not met | ss_cold | inl |
+| CSX settling after SG turns on | at most 1000 ns | 36 ns | ss_cold | settle |
+| CSX settling after each strobe | at most 200 ns | 136 ns | ss_cold | settle |
+| Calibration code against the exhaustive best | at most 1 LSB | 0 LSB | all three | codes |
+| Average feedback-branch current | at most 20 nA | 14.3 nA | tt | power |
+| LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 544 uV | ff_hot | noise |
+| Loop overshoot after a charge step, code 15 | at most 5 % | 0.002 % | tt | settle |
+| INL at typical (stretch, extracted) | at most 2 % | 0.13 % on the schematic | tt | inl |
+
+The codes found were 6 (tt), 7 (ss_cold) and 6 (ff_hot). A dark exposure after a
+shutter reset read 1.5 to 3.2 mV. The operating points of the headroom table are in
+doc/operating_points.rst, the findings of the design reviews in doc/design_review.rst,
+and the design failures met on the way in doc/notes/.
+
+The whole run took 24 minutes on 8 cores. The benches' own CPU times per run were about
+4 minutes for cal and codes, 13 to 15 minutes for sim, and under 10 seconds for inl,
+settle, power and noise.
 
 ## Tools
 
