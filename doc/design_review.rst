@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second review of the plan followed. Both
+The architecture was reviewed before design, and a second review of it followed. Both
 worked concrete cases by hand, without simulation. The table keeps each failing case
 that held, the fix that the design carries, the test or run that covers it, and where
 that stands now. Figures are from the schematic with estimated wire loads, after trim,
@@ -48,7 +48,7 @@ First review
        puts COL under the sink's 0.35 V at the bottom of the range at ss_cold.
      - serious
      - VFBS = 0.45 V, replica at NG1's current density, follower in an isolated p-well
-       tied to its source (second lever of the plan).
+       tied to its source.
      - sim bench operating points at each corner (doc/operating_points.rst); the
        crossing ff, 105 C, 3.135 V over all codes is not run yet
      - met at the three corners; crossing listed in signoff/pending
@@ -96,8 +96,9 @@ First review
      - The feedback-off pass leaves the range if the on drop exceeds 0.31 V.
      - minor
      - The sim exposure keeps the feedback-on drop near 0.28 V.
-     - sim bench (``csx_low_off``)
-     - met
+     - sim bench (``csx_low_on``, ``csx_low_off``)
+     - met at tt (0.27 V) and ss_cold (0.23 V); at ff_hot the drop is 0.33 V and the
+       feedback-off pass 0.52 V, just past the range, with COL still at 0.84 V
    * - 11
      - 45 deck runs fit 30 minutes only below 1.6 CPU minutes each.
      - minor

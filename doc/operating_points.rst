@@ -1,9 +1,9 @@
 Operating points
 ================
 
-These are the headroom points of the plan, taken from the schematic with estimated wire
-loads, after trim, in one ``signoff run signoff/lofic.toml`` of the sim and settle
-benches. The sim bench reads them at the code that its power-up search found. Reset
+These are the headroom points of the architecture, taken from the schematic with
+estimated wire loads, after trim, in one ``signoff run signoff/lofic.toml`` of the sim
+and settle benches. The sim bench reads them at the code that its power-up search found. Reset
 means the feedback-on reset before the first exposure. The lowest feedback-on point is
 the read of that exposure, 0.27 to 0.33 V below reset, and the lowest feedback-off point
 is the end of the feedback-off exposure. The low end of the range comes from the settle
