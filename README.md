@@ -70,9 +70,9 @@ shutter reset read 1.5 to 3.2 mV. The operating points of the headroom table are
 doc/operating_points.rst, the findings of the design reviews in doc/design_review.rst,
 and the design failures met on the way in doc/notes/.
 
-The whole run took 24 minutes on 8 cores. The benches' own CPU times per run were about
-4 minutes for cal and codes, 13 to 15 minutes for sim, and under 10 seconds for inl,
-settle, power and noise.
+The whole run took 23 minutes on 8 cores in a fresh clone. The benches' own CPU times
+per run were 3 to 4 minutes for cal and codes, about 15 minutes for sim, and under 12
+seconds for inl, settle, power and noise.
 
 ## Tools
 
