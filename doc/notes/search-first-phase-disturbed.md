@@ -21,3 +21,9 @@ Fix, in three parts:
 A second cause made the averaging fail: the trim range put every corner's best code at
 12 to 15, so one pass ran into code 15. The NG2 stack was lengthened so that the best
 code lies near 6 to 7 at every corner.
+
+After that change the step from code 7 to 8 was still about five LSB wide at ss_cold,
+because the bypass switches leave the short segments weaker than their length, and the
+average of two truncating passes sat up to 2 LSB below the best code. The eight-unit
+segment is now drawn 4.0 um long instead of 5.04 um, and the average rounds up, as each
+pass rounds down. The codes bench then found the best code at tt, ss_cold and ff_hot.
