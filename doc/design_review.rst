@@ -182,6 +182,13 @@ Found during the first cut
      - A high T_FBOFF ends the forcing at once
        (doc/notes/fben-forced-after-mode-change.md).
      - sim bench (photocharge ratio against ``injected_ratio``); tests/tb_lofic_ctrl.sv
+   * - After the fixes above each pass of the search still lands 3 to 4 codes from the
+       best (ss_cold 11 and 3, ff_hot 3 and 9), in opposite directions, so the code
+       rests on the average and on about 3 codes of room to the code ends.
+     - serious
+     - Open. The average gives the best code at every corner and the mismatch sigma
+       is 0.5 %, but a larger error would run a pass into a code end.
+     - cal bench (``decisions.dat``); codes bench; codes over mismatch seeds listed
    * - The step from code 7 to 8 was five LSB wide, because the bypass switches leave
        the short segments weaker than their length, and the averaged code fell 2 LSB
        from the best at ss_cold.

@@ -13,3 +13,7 @@ pulled CSX down by about 20 mV at the start of the feedback-off exposure.
 Fix: a high T_FBOFF ends the forcing at once, and the reset is no longer stretched in
 that case. The controller's bench now changes the mode inside a reset and checks, on
 every clock, that FBEN follows T_FBEN whenever T_FBOFF is high.
+
+Figures: sim bench at tt on the schematic, after trim (code 11, the trim range of that
+time), before the fix; afterwards the photocharge ratio read 1.595 against 1.598
+injected in the whole sign-off run.

@@ -10,3 +10,7 @@ again before sampling, are not affected.
 
 Not fixed in this cut. Candidates are equal NMOS and PMOS channel charge at mid-range,
 half-size dummies on FD, and a larger FD.
+
+Figures: sim bench at tt on the schematic, after trim, in the runs of this cut. The
+sign-off run reads hcg_mv of 370 mV (tt), 547 mV (ss_cold) and 171 mV (ff_hot), a
+spread that shows the effect.

@@ -18,3 +18,8 @@ same current) with VFBS lowered to 0.35 V to keep NG1 saturated. INL at ss_cold 
 Still open. The levers left are a replica current that rises at cold (NG1's reset
 current, and with it the branch current, is capped by the 20 nA row at tt) and a
 shorter CSX range at cold.
+
+Figures: inl bench on the schematic at the fixed code 8, no trim. The 7.2 % and the
+corner figures are from the whole sign-off run, attempt 1 from a single run of the bench
+at ss_cold, and the capacitance figures from a short run of the same bench that also
+saved NG1's operating point, not kept.

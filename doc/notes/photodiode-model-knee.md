@@ -14,3 +14,6 @@ Fix: the charge is formed on an auxiliary node (1 V per fC), a linear 1 fF capac
 there is differentiated, and a current-controlled source returns that current to the
 diode node. The floor rose to 0.2 fF. The diode now fills, holds at its overflow level
 (about 0.54 V at tt) and passes the photocurrent on through TG.
+
+Figures: sim bench at tt on the schematic, after trim (code 11), and a short run of the
+inl deck with a 10 ns step for the fix, not kept.

@@ -27,3 +27,9 @@ because the bypass switches leave the short segments weaker than their length, a
 average of two truncating passes sat up to 2 LSB below the best code. The eight-unit
 segment is now drawn 4.0 um long instead of 5.04 um, and the average rounds up, as each
 pass rounds down. The codes bench then found the best code at tt, ss_cold and ff_hot.
+
+Figures: cal bench at tt on the schematic (the preamp inputs recorded at each LATCH
+edge), and the codes bench at the three corners for the last step. In the whole
+sign-off run each pass still lands 3 to 4 codes from the best (ss_cold 11 and 3,
+ff_hot 3 and 9), so the averaged code rests on the two passes' errors cancelling
+and on about 3 codes of room to the code ends.

@@ -12,3 +12,6 @@ figure includes the larger step each strobe starts from.
 Not fixed in this cut. The candidate fix is a switch between NG2's source and CSY, in
 the isolated well, opened together with the NG1 source switch, so that NG2's charge
 stays off CSY.
+
+Figures: short runs of the column and core benches at tt on the schematic at codes 0,
+8 and 15, not kept.
