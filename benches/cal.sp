@@ -18,7 +18,7 @@ iph pd 0 0
 
 .tran 10n 38u
 .control
-save col busy cal_fail code3 code2 code1 code0 sa sb aza azb xcol.xcore.csx xcol.xcore.csy xcol.xcore.vrst
+save col busy cal_fail code3 code2 code1 code0 sa sb aza azb xcol.xcore.csx xcol.xcore.csy xcol.vrst
 + fe3 fe2 fe1 fe0 latch cmp xcol.outp xcol.outn xcol.xpre.inp xcol.xpre.inn
 run
 rusage time
@@ -47,7 +47,7 @@ let drop_off_mv = (col_off_reset - col_off_held)*1e3
 let drop_on_mv = (col_on_reset - col_on_held)*1e3
 let ratio = 1.6*drop_off_mv/drop_on_mv
 print drop_off_mv drop_on_mv ratio
-meas tran vrst find v(xcol.xcore.vrst) at=37.9u
+meas tran vrst find v(xcol.vrst) at=37.9u
 wrdata decisions.dat v(fe3) v(fe2) v(fe1) v(fe0) v(latch) v(cmp) v(xcol.outp) v(xcol.outn) v(xcol.xpre.inp) v(xcol.xpre.inn)
 .endc
 .end

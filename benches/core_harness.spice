@@ -1,4 +1,5 @@
 .include ../circuits/lofic_core.spice
+.include ../circuits/lofic_vrst.spice
 .include lofic_pd.spice
 
 * Decks drive the logic nets *_l (0 or 1, with edges) and the photocurrent iph.
@@ -50,7 +51,9 @@ r13 fe2_s fe2 1k
 r14 fe3_s fe3 1k
 
 * CORE AND ITS LOADS
-* The preamp's two sampling capacitors load COL.
-xcore pd col tg rstb sg sgb sel fben fbenb fe0 fe1 fe2 fe3 fboff inj5 inj8 vinj vfbs vddfb ibn ibr vdd2 0 lofic_core
+* The preamp's two sampling capacitors and the column line load COL.
+xcore pd col tg rstb sg sgb sel fben fbenb fe0 fe1 fe2 fe3 fboff inj5 inj8 vinj vfbs vddfb ibn vrst vdd2 0 lofic_core
+xrep vrst vfbs ibr vdd2 0 lofic_vrst
 xpd pd 0 lofic_pd
 ccol col 0 300f
+cw_col col 0 100f

@@ -15,13 +15,13 @@ vinj5 inj5_l 0 0
 vinj8 inj8_l 0 0
 vfben fben_l 0 1
 iph pd 0 0
-rhold xcore.csx xcore.vrst 10g noisy=0
+rhold xcore.csx vrst 10g noisy=0
 iprobe 0 xcore.csx dc 0 ac 1
 
 .control
 option klu=0
 op
-print v(xcore.csx) v(xcore.csy) v(xcore.vrst) v(col) v(xcore.xfb.ngt) v(xcore.xfb.ns1)
+print v(xcore.csx) v(xcore.csy) v(vrst) v(col) v(xcore.xfb.ngt) v(xcore.xfb.ns1)
 noise v(col) iprobe dec 10 1k 1g 1
 setplot noise2
 let read_v = onoise_total

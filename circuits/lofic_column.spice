@@ -2,6 +2,7 @@
 .include lofic_preamp.spice
 .include lofic_latch.spice
 .include lofic_levelshift.spice
+.include lofic_vrst.spice
 
 .subckt lofic_column PD COL RST TG SG SEL FBEN FBOFF FE0 FE1 FE2 FE3 INJ5 INJ8 SA SB AZA AZB
 + LATCH CMP VINJ VFBS VDDFB VTGL IBN IBP IBR VDD2 VDDL VSS
@@ -47,11 +48,19 @@ xlazb azb_b azb_h azbb_h VSS VDDL VDD2 VSS lofic_levelshift
 
 * CORE
 xcore PD COL tg_h rstb_h sg_h sgb_h sel_h fben_h fbenb_h fe0_h fe1_h fe2_h fe3_h fboff_h
-+ inj5_h inj8_h VINJ VFBS VDDFB IBN IBR VDD2 VSS lofic_core
++ inj5_h inj8_h VINJ VFBS VDDFB IBN vrst VDD2 VSS lofic_core
+
+* RESET LEVEL
+* The replica serves the whole array, so it sits outside the drawn core.
+xrep vrst VFBS IBR VDD2 VSS lofic_vrst
 
 * COMPARATOR
 xpre COL sa_h sb_h aza_h azb_h outp outn IBP VDD2 VSS lofic_preamp
 xlat outp outn latch_b CMP VDDL VSS lofic_latch
+
+* COLUMN LINE
+* The column line runs the height of the array.
+cw_col COL VSS 100f
 
 * CONTROL WIRE LOADS
 * Row lines are shared by the array, so each shifter output carries a long wire.

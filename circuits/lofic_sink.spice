@@ -12,7 +12,5 @@ xoh COL IBN OM VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=0.6 pd=5.2 p
 xol OM IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=1.2 pd=2.6 ps=5.2
 
 * WIRE LOADS
-* The column line runs the height of the array.
-cw_col COL VSS 100f
 cw_ibn IBN VSS 2f
 .ends lofic_sink
