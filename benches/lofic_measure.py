@@ -160,10 +160,14 @@ def inl_pct(x, y):
 
 
 def level_window(level, skip, span):
-    """Mask of the samples whose level lies from skip to skip + span below the first sample.
+    """Mask of the fall through skip to skip + span below the first sample.
 
-    The record must fall through the whole window, so a short swing is an error, not a
-    smaller window.
+    The window is the one contiguous run of samples that ends where the level first
+    reaches the bottom and starts after the level last stood at or above the top before
+    that (the first sample always does).
+    Samples that touch the band earlier, such as a dip at a gate edge inside the reset,
+    are left out. The record must fall through the whole window, so a short swing is an
+    error, not a smaller window.
     """
     level = np.asarray(level, dtype=float)
     if not span > 0 or skip < 0:
@@ -172,7 +176,11 @@ def level_window(level, skip, span):
     bottom = top - span
     if level.min() > bottom:
         raise MeasureError(f"the level falls only to {level.min():.4g} V, short of {bottom:.4g} V")
-    return (level <= top) & (level >= bottom)
+    end = int(np.flatnonzero(level <= bottom)[0])
+    start = np.flatnonzero(level[:end] >= top)[-1] + 1
+    mask = np.zeros(len(level), dtype=bool)
+    mask[start:end + 1] = True
+    return mask
 
 
 def strobe_times(t, v, edges, hold, tol):
@@ -189,6 +197,57 @@ def strobe_times(t, v, edges, hold, tol):
         cut_v = np.append(v[inside], np.interp(end, t, v))
         times.append(settle_time(cut_t, cut_v, edge, cut_v[-1], tol))
     return times
+
+
+def rising_edges(t, v):
+    """Times where v rises through the middle of its swing, interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    low, high = float(v.min()), float(v.max())
+    if not high - low > 0.1 * max(abs(high), abs(low), 1e-3):
+        raise MeasureError(f"the edge vector swings only from {low:.4g} to {high:.4g}, no edges to find")
+    middle = 0.5 * (low + high)
+    k = np.flatnonzero((v[:-1] < middle) & (v[1:] >= middle))
+    return [float(t[i] + (middle - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])) for i in k]
+
+
+def range_strobes(t, v, edges, hold, tol, top, span, last):
+    """Settling of every strobe whose settled level lies within span below top.
+
+    Returns [(edge, settled level, settling time)] for the strobes inside the range.
+    One of them must settle in the last `last` volts of the range, so a record that
+    never reaches the bottom fails instead of passing on the easy strobes.
+    """
+    if not 0 < last <= span:
+        raise MeasureError(f"the last part of the range must lie inside it, got {last:g} of {span:g} V")
+    times = strobe_times(t, v, edges, hold, tol)
+    inside = []
+    for edge, time in zip(sorted(edges), times):
+        level = float(np.interp(edge + hold, t, v))
+        if top - span <= level <= top:
+            inside.append((edge, level, time))
+    if not inside:
+        raise MeasureError(f"no strobe settles within {span:g} V below {top:.4g} V")
+    deepest = min(level for _, level, _ in inside)
+    if deepest > top - span + last:
+        raise MeasureError(f"the deepest strobe settles {(top - deepest) * 1e3:.1f} mV below the top, "
+                           f"short of the last {last * 1e3:.0f} mV of the {span * 1e3:.0f} mV range")
+    return inside
+
+
+# CODES
+
+def code_steps(ratios):
+    """Largest step between neighbouring codes in mean LSBs, and whether every step rises."""
+    codes = sorted(ratios)
+    if codes != list(range(16)):
+        raise MeasureError(f"ratios for codes {codes}, not 0 to 15")
+    values = np.array([ratios[code] for code in codes])
+    steps = np.diff(values)
+    mean_lsb = (values[-1] - values[0]) / 15
+    if not mean_lsb > 0:
+        raise MeasureError(f"the ratio falls from code 0 ({values[0]:.4g}) to 15 ({values[-1]:.4g})")
+    return float(np.max(np.abs(steps)) / mean_lsb), bool(np.all(steps > 0))
 
 
 # NOISE
@@ -242,8 +301,6 @@ def lcg_noise_uv(read_v, c_on, gain, csy_v, cs, temp_c):
     parts["lcg_uv"] = rss(parts.values())
     return parts
 
-
-# CODES
 
 def code_ratios(text):
     """{code: ratio} from the `code_ratio = CODE RATIO` lines of the core deck's log."""
@@ -339,6 +396,45 @@ def _strobes_command(args):
     return lines
 
 
+def _range_command(args):
+    t, vectors = read_wrdata(args.file)
+    if len(vectors) < 2:
+        raise MeasureError(f"{args.file}: needs two vectors, the node and the strobe control")
+    v, control = vectors[0], vectors[1]
+    edges = rising_edges(t, control)
+    if not t[0] <= args.top_at <= t[-1]:
+        raise MeasureError(f"--top-at {args.top_at:g} s is outside the record")
+    top = float(np.interp(args.top_at, t, v))
+    inside = range_strobes(t, v, edges, args.hold, args.tol, top, args.span, args.last)
+    lines = [_figure(f"{args.name}_ns", time * 1e9) for _, _, time in inside]
+    lines.append(_figure(f"{args.name}_count", len(inside)))
+    lines.append(_figure(f"{args.name}_deepest_mv", (top - min(level for _, level, _ in inside)) * 1e3))
+    return lines
+
+
+def _steps_command(args):
+    try:
+        with open(args.file) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    largest, rising = code_steps(code_ratios(text))
+    return [_figure("largest_step_lsb", largest), _figure("monotonic", int(rising))]
+
+
+def _passes_command(args):
+    try:
+        with open(args.file) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    codes = logged_values(text, ("pass1_code", "pass2_code"))
+    for name, code in codes.items():
+        if code != int(code) or not 0 <= code <= 15:
+            raise MeasureError(f"{name} = {code:g} is not a 4-bit code")
+    return [_figure("pass_at_end", int(any(code in (0, 15) for code in codes.values())))]
+
+
 def _inl_command(args):
     t, vectors = read_wrdata(args.file)
     v = vectors[0]
@@ -400,6 +496,24 @@ def _parser():
     strobes.add_argument("--name", default="strobe")
     strobes.add_argument("--overshoot", metavar="NAME", help="also print each edge's overshoot under NAME")
     strobes.set_defaults(run=_strobes_command)
+
+    strobe_range = commands.add_parser("range", help="settling of every strobe inside the range below the top")
+    strobe_range.add_argument("file", help="wrdata of the node, then the strobe control")
+    strobe_range.add_argument("--top-at", type=float, required=True, help="the node's value here is the top, s")
+    strobe_range.add_argument("--span", type=float, required=True, help="the range below the top, V")
+    strobe_range.add_argument("--last", type=float, required=True, help="a strobe must settle in this last part, V")
+    strobe_range.add_argument("--hold", type=float, required=True, help="settled value taken this long after each edge, s")
+    strobe_range.add_argument("--tol", type=float, required=True, help="half width of the band, V")
+    strobe_range.add_argument("--name", default="strobe")
+    strobe_range.set_defaults(run=_range_command)
+
+    steps = commands.add_parser("steps", help="largest step and monotonicity of the code_ratio lines of a log")
+    steps.add_argument("file")
+    steps.set_defaults(run=_steps_command)
+
+    passes = commands.add_parser("passes", help="whether a search pass ended at a code end, from the cal log")
+    passes.add_argument("file")
+    passes.set_defaults(run=_passes_command)
     return parser
 
 

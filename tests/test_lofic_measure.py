@@ -434,3 +434,176 @@ def test_code_ratios_reads_every_code():
 def test_code_ratios_rejects(text):
     with pytest.raises(lm.MeasureError):
         lm.code_ratios(text)
+
+
+# INL WINDOW AFTER THE RESET
+
+def dipped_ramp(dip_level):
+    # Level held at 2.0 V in reset, a dip at 0.1 us, then a 50 mV/us fall from 1 us.
+    # The output is x + 0.03 x^2 over the window (x from -1 to 1), whose INL is
+    # 2/3 of 0.03 over a span of 2, or 1.0 %.
+    t = np.linspace(0, 14e-6, 14001)
+    level = np.where(t < 1e-6, 2.0, 2.0 - 0.05e6 * (t - 1e-6))
+    level = np.where((t >= 0.1e-6) & (t < 0.15e-6), dip_level, level)
+    x = (np.maximum(t, 1e-6) - 6.2e-6) / 5e-6
+    return t, x + 0.03 * x * x, level
+
+
+def test_inl_window_skips_dip_inside_reset(tmp_path):
+    # Before the window was made contiguous, the dip's samples joined the fit and the
+    # same record read about 9 %.
+    t, out, level = dipped_ramp(1.985)
+    path = write_wrdata(tmp_path / "w.txt", t, out, level)
+    result = run_tool("inl", path, "--span", 0.5, "--skip", 0.01)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["inl_pct"]) == pytest.approx(1.0, abs=0.02)
+    assert float(figures["fs_mv"]) == pytest.approx(2000, rel=1e-3)
+
+
+def test_inl_window_is_the_fall():
+    t, _, level = dipped_ramp(1.985)
+    mask = lm.level_window(level, 0.01, 0.5)
+    assert t[mask][0] == pytest.approx(1.2e-6, abs=2e-9)
+    assert t[mask][-1] == pytest.approx(11.2e-6, abs=2e-9)
+    assert not mask[(t > 0.05e-6) & (t < 0.2e-6)].any()
+
+
+# STROBES OVER THE RANGE
+
+def strobe_range_record(taus, t_end):
+    # Strobes every 2 us from 1 us, each 45 mV from a settled level 55 mV below the last.
+    edges = [1e-6 + 2e-6 * k for k in range(len(taus))]
+    t, v = strobe_record(edges, taus, t_end)
+    control = np.zeros_like(t)
+    for edge in edges:
+        control[(t >= edge) & (t < edge + 1.2e-6)] = 3.3
+    return t, v, control, edges
+
+
+@pytest.mark.parametrize("taus", [
+    (10e-9,) * 8 + (20e-9, 40e-9, 80e-9),
+    (40e-9,) * 8 + (20e-9, 10e-9, 80e-9),
+])
+def test_range_judges_strobes_inside(tmp_path, taus):
+    t, v, control, _ = strobe_range_record(taus, 24e-6)
+    path = write_wrdata(tmp_path / "w.txt", t, v, control)
+    result = run_tool("range", path, "--top-at", 0.5e-6, "--span", 0.5, "--last", 0.05,
+                      "--hold", 1e-6, "--tol", 0.5e-3)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    times = [float(line.split(" = ")[1]) for line in lines if line.startswith("strobe_ns = ")]
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("strobe_ns = "))
+
+    # Nine strobes settle within 0.5 V (the ninth 495 mV down); the tenth and eleventh do not.
+    expected = [tau * math.log(0.045 / 0.5e-3) * 1e9 for tau in taus[:9]]
+    assert times == pytest.approx(expected, rel=0.01)
+    assert float(figures["strobe_count"]) == 9
+    assert float(figures["strobe_deepest_mv"]) == pytest.approx(495, abs=0.5)
+
+
+def test_range_short_of_the_bottom_fails(tmp_path):
+    t, v, control, _ = strobe_range_record((10e-9,) * 8, 18e-6)
+    path = write_wrdata(tmp_path / "w.txt", t, v, control)
+    result = run_tool("range", path, "--top-at", 0.5e-6, "--span", 0.5, "--last", 0.05,
+                      "--hold", 1e-6, "--tol", 0.5e-3)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "short of the last 50 mV" in result.stderr
+
+
+@pytest.mark.parametrize("vectors", ["one", "flat"])
+def test_range_needs_a_strobe_control(tmp_path, vectors):
+    t, v, control, _ = strobe_range_record((10e-9,) * 10, 22e-6)
+    path = tmp_path / "w.txt"
+    if vectors == "one":
+        write_wrdata(path, t, v)
+    else:
+        write_wrdata(path, t, v, np.full_like(t, 3.3))
+    result = run_tool("range", path, "--top-at", 0.5e-6, "--span", 0.5, "--last", 0.05,
+                      "--hold", 1e-6, "--tol", 0.5e-3)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_rising_edges_ignores_falling_ones():
+    t = np.linspace(0, 10e-6, 10001)
+    control = np.where(((t > 1e-6) & (t < 3e-6)) | (t > 6e-6), 1.8, 0.0)
+    control[0] = 1.8
+    edges = lm.rising_edges(t, control)
+    assert edges == pytest.approx([1e-6, 6e-6], abs=2e-9)
+
+
+# TRIM STEPS
+
+def ratio_curve(steps):
+    ratios, value = {}, 1.45
+    for code in range(16):
+        ratios[code] = value
+        if code < 15:
+            value += steps[code]
+    return ratios
+
+
+@pytest.mark.parametrize("where", [0, 14])
+def test_steps_largest_in_lsb(where):
+    # Fourteen steps of 0.01 and one of 0.04: mean LSB 0.18/15 = 0.012, largest 3.33 LSB.
+    steps = [0.01] * 15
+    steps[where] = 0.04
+    largest, rising = lm.code_steps(ratio_curve(steps))
+    assert largest == pytest.approx(0.04 / 0.012, rel=1e-9)
+    assert rising
+
+
+@pytest.mark.parametrize("where", [3, 12])
+def test_steps_non_monotonic(where):
+    # A step of -0.02 is the largest in size: mean LSB 0.12/15 = 0.008, so 2.5 LSB.
+    steps = [0.01] * 15
+    steps[where] = -0.02
+    largest, rising = lm.code_steps(ratio_curve(steps))
+    assert largest == pytest.approx(0.02 / 0.008, rel=1e-9)
+    assert not rising
+
+
+def test_steps_command_reads_the_log(tmp_path):
+    steps = [0.01] * 15
+    steps[7] = 0.025
+    text = "".join(f"code_ratio = {code} {ratio:.6f}\n" for code, ratio in ratio_curve(steps).items())
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    result = run_tool("steps", path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["largest_step_lsb"]) == pytest.approx(0.025 / (0.165 / 15), rel=1e-4)
+    assert figures["monotonic"] == "1"
+
+
+@pytest.mark.parametrize("text", [
+    "".join(f"code_ratio = {code} 1.5\n" for code in range(15)),
+    "".join(f"code_ratio = {code} {1.7 - 0.01 * code}\n" for code in range(16)),
+    "code_ratio = 3 x\n",
+    "",
+])
+def test_steps_command_rejects(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    result = run_tool("steps", path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# SEARCH PASSES
+
+@pytest.mark.parametrize("first, second, expected", [(6, 7, "0"), (0, 7, "1"), (7, 15, "1")])
+def test_passes_at_code_end(tmp_path, first, second, expected):
+    path = tmp_path / "run.log"
+    path.write_text(f"pass1_code = {first}\npass2_code = {second}\n")
+    result = run_tool("passes", path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == f"pass_at_end = {expected}"
+
+
+@pytest.mark.parametrize("text", ["pass1_code = 6\n", "pass1_code = 6\npass2_code = 16\n",
+                                  "pass1_code = 6\npass2_code = 2.5\n", "pass1_code = x\npass2_code = 3\n"])
+def test_passes_rejects(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    result = run_tool("passes", path)
+    assert result.returncode != 0 and result.stdout == ""

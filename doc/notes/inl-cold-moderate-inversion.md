@@ -1,25 +1,24 @@
-# Overflow INL at ss_cold
+# Overflow INL at ss_cold: a window that took in the reset
 
-The inl bench reads 7.2 % at ss_cold against the 3 % limit, while tt (0.13 %) and ff_hot
-(0.07 %) are far inside it.
+The inl bench read 7.15 % at ss_cold against the 3 % limit, while tt (0.13 %) and
+ff_hot (0.07 %) were far inside it.
 
-Cause: NG1 and NG2 carry the same current, and A = gm1/gm2 equals the square root of
-their W/L ratio only in strong inversion. At -40 C the replica sets NG1's overdrive at
-reset to about 0.7 V (Vgs - Vth), and 0.5 V further down the range only about 0.2 V
-remains, with NG1 at about 0.1 uA. Both devices then enter moderate inversion, A
-falls towards 1, and the extended capacitance drops by 15 % over the last tenth of the
-range (183 fF at the top, 152 fF at the bottom).
+Cause: the measurement, not the circuit. The window was every sample whose CSX level lay
+from 10 mV to 510 mV below the first sample. At ss_cold CSX dips 14 mV at the TG edge
+inside the reset (about 102 ns), so two samples of the reset joined the fit, far from
+the line through the ramp. The fall after the reset release alone gives 0.39 % from the
+same record.
 
-Attempt 1: NG1, its replica and the NG2 stack 1.55 times longer (more overdrive at the
-same current) with VFBS lowered to 0.35 V to keep NG1 saturated. INL at ss_cold read
-7.96 %, and the larger NG1 gate lowered α so that the trim range no longer reached
-1.60 at ss_cold. Reverted.
+Fix: the window is now the contiguous fall after the reset release. It ends at the first
+sample that reaches the bottom of the band and starts after the last sample at or above
+the top before that. A test case with a dip inside the band before the ramp (known INL
+1.0 %, 8.9 % with the old window) guards it.
 
-Still open. The levers left are a replica current that rises at cold (NG1's reset
-current, and with it the branch current, is capped by the 20 nA row at tt) and a
-shorter CSX range at cold.
+The one attempt recorded against the first reading (NG1, its replica and the NG2 stack
+1.55 times longer with VFBS at 0.35 V, 7.96 %, reverted) changed the circuit for a cause
+that was not there. It is kept here as a record only.
 
-Figures: inl bench on the schematic at the fixed code 8, no trim. The 7.2 % and the
-corner figures are from the whole sign-off run, attempt 1 from a single run of the bench
-at ss_cold, and the capacitance figures from a short run of the same bench that also
-saved NG1's operating point, not kept.
+Figures: inl bench on the schematic at the fixed code 8, no trim. 7.15 % from the
+landed sign-off run before the fix; 0.39 % (ss_cold), 0.13 % (tt region) and 0.07 %
+(ff_hot) from `signoff sim signoff/lofic.toml inl --corner ss_cold,tt,ff_hot` with the
+new window on the same netlists.
