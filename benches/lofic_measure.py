@@ -322,6 +322,45 @@ def code_ratios(text):
     return ratios
 
 
+def hcg_points(text):
+    """[(level, hcg_mv, overflow_mv, sg_step_mv)] from the `hcg_point = ...` lines of a log."""
+    points = []
+    for line in text.splitlines():
+        name, equals, rest = line.partition("=")
+        if not equals or name.strip() != "hcg_point":
+            continue
+        try:
+            values = tuple(float(word) for word in rest.split())
+        except ValueError:
+            raise MeasureError(f"garbled line {line.strip()!r}") from None
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"garbled line {line.strip()!r}")
+        points.append(values)
+    if len(points) < 3:
+        raise MeasureError(f"the log holds {len(points)} HCG points, a fit needs at least 3")
+    levels = [point[0] for point in points]
+    if levels[0] != 0 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise MeasureError(f"HCG levels {levels} must start at 0 and rise")
+    return points
+
+
+def hcg_figures(points, electrons_per_level):
+    """Conversion gain, INL over the points, spill onto CSX and FD's step at SG opening."""
+    if not electrons_per_level > 0:
+        raise MeasureError(f"electrons per level must be positive, got {electrons_per_level:g}")
+    electrons = np.array([point[0] for point in points]) * electrons_per_level
+    signal = np.array([point[1] for point in points]) * 1e-3
+    inl, span = _inl_and_span(electrons, signal)
+    gain = span / (electrons[-1] - electrons[0])
+    return {
+        "hcg_uv_per_e": gain * 1e6,
+        "hcg_inl_pct": inl,
+        "hcg_offset_mv": points[0][1],
+        "hcg_spill_mv": max(point[2] - points[0][2] for point in points),
+        "hcg_sg_step_mv": max(abs(point[3]) for point in points),
+    }
+
+
 def best_code(ratios, target=1.6):
     """The code whose ratio lies nearest the target; the lower code on an exact tie."""
     return min(sorted(ratios), key=lambda code: abs(ratios[code] - target))
@@ -422,6 +461,16 @@ def _steps_command(args):
     return [_figure("largest_step_lsb", largest), _figure("monotonic", int(rising))]
 
 
+def _hcg_command(args):
+    try:
+        with open(args.file) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    figures = hcg_figures(hcg_points(text), args.electrons)
+    return [_figure(name, value) for name, value in figures.items()]
+
+
 def _passes_command(args):
     try:
         with open(args.file) as handle:
@@ -510,6 +559,11 @@ def _parser():
     steps = commands.add_parser("steps", help="largest step and monotonicity of the code_ratio lines of a log")
     steps.add_argument("file")
     steps.set_defaults(run=_steps_command)
+
+    hcg = commands.add_parser("hcg", help="HCG gain and linearity from the hcg_point lines of a log")
+    hcg.add_argument("file")
+    hcg.add_argument("--electrons", type=float, required=True, help="electrons per unit of light level")
+    hcg.set_defaults(run=_hcg_command)
 
     passes = commands.add_parser("passes", help="whether a search pass ended at a code end, from the cal log")
     passes.add_argument("file")

@@ -19,6 +19,6 @@ The one attempt recorded against the first reading (NG1, its replica and the NG2
 that was not there. It is kept here as a record only.
 
 Figures: inl bench on the schematic at the fixed code 8, no trim. 7.15 % from the
-landed sign-off run before the fix; 0.39 % (ss_cold), 0.13 % (tt region) and 0.07 %
+landed sign-off run before the fix; 0.39 % (ss_cold), 0.13 % (tt) and 0.07 %
 (ff_hot) from `signoff sim signoff/lofic.toml inl --corner ss_cold,tt,ff_hot` with the
 new window on the same netlists.
