@@ -3,9 +3,10 @@ hcg: HCG read of dim exposures that stay in the photodiode, feedback on
 .param level=0.5
 
 * TIMING
-* Reset with SG on and the photodiode emptied, an exposure of 4 us, then the read:
-* SG opens at 6 us, FD is sampled at 6.9 us, TG transfers from 7 us to 7.4 us and
-* the signal is sampled at 7.9 us. The feedback stays on, as during readout.
+* Reset with SG on and the photodiode emptied, an exposure of 4 us, then the read.
+* SG opens at 6 us and FD's step is read 50 ns later. FD is sampled at 6.9 us, TG
+* transfers from 7 us to 7.4 us and the signal is sampled at 7.9 us. The feedback
+* stays on, as during readout.
 vrst rst_l 0 pwl(0 1 1u 1 1.002u 0)
 vsg sg_l 0 pwl(0 1 6u 1 6.002u 0)
 vsel sel_l 0 1
@@ -16,7 +17,7 @@ vinj8 inj8_l 0 0
 vfben fben_l 0 1
 
 * LIGHT
-* level 1 collects 0.8 fC (5000 electrons) in 4 us.
+* Level 1 collects 0.8 fC (4993 electrons) in 4 us, in sixteen steps from the dark.
 iph pd 0 pwl(0 0 1.5u 0 1.502u {level*0.2n} 5.5u {level*0.2n} 5.502u 0)
 
 .tran 5n 8u
@@ -30,7 +31,7 @@ while level < 1.01
   meas tran csx_start find v(xcore.csx) at=1.4u
   meas tran csx_exposed find v(xcore.csx) at=5.9u
   meas tran fd_closed find v(xcore.fd) at=5.95u
-  meas tran fd_open find v(xcore.fd) at=6.9u
+  meas tran fd_open find v(xcore.fd) at=6.05u
   meas tran col_ref find v(col) at=6.9u
   meas tran col_sig find v(col) at=7.9u
   let overflow_mv = (csx_start - csx_exposed)*1e3
@@ -38,7 +39,7 @@ while level < 1.01
   let hcg_mv = (col_ref - col_sig)*1e3
   echo hcg_point = $&level $&hcg_mv $&overflow_mv $&sg_step_mv
   destroy all
-  let level = level + 0.125
+  let level = level + 0.0625
 end
 rusage time
 .endc

@@ -344,20 +344,32 @@ def hcg_points(text):
     return points
 
 
-def hcg_figures(points, electrons_per_level):
-    """Conversion gain, INL over the points, spill onto CSX and FD's step at SG opening."""
-    if not electrons_per_level > 0:
-        raise MeasureError(f"electrons per level must be positive, got {electrons_per_level:g}")
-    electrons = np.array([point[0] for point in points]) * electrons_per_level
-    signal = np.array([point[1] for point in points]) * 1e-3
+def hcg_figures(points, electrons_per_level, spill_limit_mv):
+    """Conversion gain and INL over the photodiode's well, and FD's step at SG opening.
+
+    The well ends at the last exposure whose charge moved CSX by no more than the spill
+    limit over the dark one, so the fit sees only charge that stayed in the photodiode.
+    """
+    if not electrons_per_level > 0 or not spill_limit_mv > 0:
+        raise MeasureError(f"electrons per level and the spill limit must be positive, "
+                           f"got {electrons_per_level:g} and {spill_limit_mv:g}")
+    inside = []
+    for point in points:
+        if point[2] - points[0][2] > spill_limit_mv:
+            break
+        inside.append(point)
+    if len(inside) < 3:
+        raise MeasureError(f"only {len(inside)} exposures stay in the photodiode, a fit needs at least 3")
+    electrons = np.array([point[0] for point in inside]) * electrons_per_level
+    signal = np.array([point[1] for point in inside]) * 1e-3
     inl, span = _inl_and_span(electrons, signal)
     gain = span / (electrons[-1] - electrons[0])
     return {
         "hcg_uv_per_e": gain * 1e6,
         "hcg_inl_pct": inl,
-        "hcg_offset_mv": points[0][1],
-        "hcg_spill_mv": max(point[2] - points[0][2] for point in points),
-        "hcg_sg_step_mv": max(abs(point[3]) for point in points),
+        "hcg_well_e": electrons[-1],
+        "hcg_offset_mv": inside[0][1],
+        "hcg_sg_step_mv": max(abs(point[3]) for point in inside),
     }
 
 
@@ -467,7 +479,7 @@ def _hcg_command(args):
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
-    figures = hcg_figures(hcg_points(text), args.electrons)
+    figures = hcg_figures(hcg_points(text), args.electrons, args.spill)
     return [_figure(name, value) for name, value in figures.items()]
 
 
@@ -563,6 +575,7 @@ def _parser():
     hcg = commands.add_parser("hcg", help="HCG gain and linearity from the hcg_point lines of a log")
     hcg.add_argument("file")
     hcg.add_argument("--electrons", type=float, required=True, help="electrons per unit of light level")
+    hcg.add_argument("--spill", type=float, required=True, help="largest move of CSX inside the well, mV")
     hcg.set_defaults(run=_hcg_command)
 
     passes = commands.add_parser("passes", help="whether a search pass ended at a code end, from the cal log")

@@ -617,28 +617,39 @@ def hcg_log(points):
 
 def test_hcg_gain_and_inl_known(tmp_path):
     # 50 uV/e- over 4000 electrons with a bow of 0.03 in x = -1..1 (INL 1.0 %), and a
-    # 40 mV offset. The spill rises by 0.3 mV over the dark point; FD steps -5 mV at most.
+    # 40 mV offset. CSX moves 0.05 mV over the well; FD steps -5 mV at most.
     levels = np.linspace(0, 1, 81)
     x = 2 * levels - 1
     hcg_mv = 40 + 100 * (1 + x + 0.03 * x * x)
-    points = [(level, value, 0.1 + 0.3 * level, -3 - 2 * level) for level, value in zip(levels, hcg_mv)]
+    points = [(level, value, 0.1 + 0.05 * level, -3 - 2 * level) for level, value in zip(levels, hcg_mv)]
     path = tmp_path / "run.log"
     path.write_text(hcg_log(points))
-    result = run_tool("hcg", path, "--electrons", 4000)
+    result = run_tool("hcg", path, "--electrons", 4000, "--spill", 0.1)
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
     assert figures["hcg_uv_per_e"] == pytest.approx(50, rel=1e-3)
     assert figures["hcg_inl_pct"] == pytest.approx(1.0, abs=0.02)
+    assert figures["hcg_well_e"] == pytest.approx(4000)
     assert figures["hcg_offset_mv"] == pytest.approx(40 + 100 * 0.03, rel=1e-9)
-    assert figures["hcg_spill_mv"] == pytest.approx(0.3, rel=1e-6)
     assert figures["hcg_sg_step_mv"] == pytest.approx(5, rel=1e-6)
+
+
+def test_hcg_well_ends_at_the_spill():
+    # A straight 10 mV per level until level 4, where charge starts to move CSX and the
+    # HCG signal stops growing; the fit must stop at level 4 and read no bow.
+    points = [(level, 10.0 * min(level, 4) + (0.5 if level > 4 else 0), 0.2 * max(level - 4, 0), -1.0)
+              for level in range(9)]
+    figures = lm.hcg_figures(points, 100, 0.1)
+    assert figures["hcg_well_e"] == 400
+    assert figures["hcg_uv_per_e"] == pytest.approx(100, rel=1e-9)
+    assert figures["hcg_inl_pct"] == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_hcg_worst_step_either_order(order):
     steps = [-2.0, 7.0, -9.0, 1.0][::order]
     points = [(level, 10.0 * level, 0.0, step) for level, step in zip((0, 1, 2, 3), steps)]
-    assert lm.hcg_figures(points, 100)["hcg_sg_step_mv"] == 9.0
+    assert lm.hcg_figures(points, 100, 0.1)["hcg_sg_step_mv"] == 9.0
 
 
 @pytest.mark.parametrize("text", [
@@ -646,6 +657,7 @@ def test_hcg_worst_step_either_order(order):
     hcg_log([(0, 1, 0, 0), (1, 2, 0, 0)]),
     hcg_log([(0.5, 1, 0, 0), (1, 2, 0, 0), (2, 3, 0, 0)]),
     hcg_log([(0, 1, 0, 0), (1, 2, 0, 0), (1, 3, 0, 0)]),
+    hcg_log([(0, 1, 0, 0), (1, 2, 0, 0), (2, 3, 0.5, 0)]),
     "hcg_point = 0 1 0\nhcg_point = 1 2 0 0\nhcg_point = 2 3 0 0\n",
     "hcg_point = 0 1 0 x\nhcg_point = 1 2 0 0\nhcg_point = 2 3 0 0\n",
     hcg_log([(0, 5, 0, 0), (1, 5, 0, 0), (2, 5, 0, 0)]),
@@ -653,5 +665,5 @@ def test_hcg_worst_step_either_order(order):
 def test_hcg_rejects(tmp_path, text):
     path = tmp_path / "run.log"
     path.write_text(text)
-    result = run_tool("hcg", path, "--electrons", 4000)
+    result = run_tool("hcg", path, "--electrons", 4000, "--spill", 0.1)
     assert result.returncode != 0 and result.stdout == ""
