@@ -15,7 +15,12 @@ RTL     := rtl/lofic_ctrl.sv rtl/lofic_ctrl_cosim.sv
 # miscompiles on some hosts, so the build never sees them.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: build deps sim cal check clean
+MAGIC   ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout
+
+.PHONY: build deps sim cal check clean layout extract
 
 build: $(COSIM)
 
@@ -56,6 +61,18 @@ sim: $(COSIM) deps
 cal: $(COSIM) deps
 	$(check_range)
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(RUN_CORNER) $(foreach item,$(AT),--at $(item))
+
+# LAYOUT
+# Magic draws the core from the script and writes the GDS; a Tcl error leaves no GDS.
+layout:
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofic_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	@test -s $(LAYOUT)/lofic_core.gds || { tail -n 5 $(LAYOUT)/magic.log >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/render.py $(LAYOUT)/lofic_core.gds $(LAYOUT)/lofic_core.png
+
+extract: layout
+	$(SIGNOFF) extract signoff/lofic_core.toml lofic_core
 
 check: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,460 @@
+# SIZES
+# Devices are W, L in um and match circuits/lofic_*.spice; coordinates are device centres.
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+
+# pixel
+set pixel {
+  tg   n 0.5 0.5  D
+  sgn  n 0.5 0.5  D
+  sel  n 1   0.5  D
+  sf   n 1   0.5  D
+  prst p 0.5 0.5  U
+  sgp  p 0.5 0.5  U
+}
+set cs_side 4.32
+
+# feedback
+set feedback {
+  sw   n 1   0.5   U
+  ng1  n 0.5 7.14  U
+  ycl  n 1   0.5   D
+  base n 0.5 11.2  U
+  s0   n 0.5 0.63  U
+  s1   n 0.5 1.26  U
+  s2   n 0.5 2.52  U
+  s3   n 0.5 4.0   U
+  p3   p 4   0.5   U
+  p2   p 4   0.5   U
+  p1   p 4   0.5   U
+  p0   p 4   0.5   U
+  hd   p 2   0.5   U
+}
+
+# injector
+set injector {
+  n5   n 0.5 0.5  U
+  p5   p 0.5 0.5  U
+  p8   p 0.5 0.5  U
+  n8   n 0.5 0.5  U
+}
+set unit 1.0
+set unit_gap_x 1.48
+set unit_gap_y 2.37
+# A is the 5-unit group, B the 8-unit group, D a shorted dummy; the outer ring is all dummies.
+set pattern {
+  {D D D D D D D}
+  {D B A B A B D}
+  {D D B A B D D}
+  {D B A B A B D}
+  {D D D D D D D}
+}
+
+# sink
+set sink {
+  rl   n 2   2    D
+  rh   n 2   0.5  D
+  oh   n 2   0.5  D
+  ol   n 2   2    D
+}
+
+# FLOORPLAN
+set row1 0.0
+set row2 10.0
+set row3 20.0
+set island_p 8.6
+set island_space 6.3
+set island_half 3.6
+set array_origin {25.0 16.5}
+
+# HELPERS
+proc um {v} {return [format %.3fum $v]}
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+  paint $layer
+}
+
+proc square {layer x y size} {
+  set h [expr {$size / 2.0}]
+  rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via {kind x y} {
+  switch $kind {
+    mcon {square li $x $y 0.25; square mcon $x $y 0.17; rect m1 [expr {$x-0.145}] [expr {$y-0.175}] [expr {$x+0.145}] [expr {$y+0.175}]}
+    via1 {square m1 $x $y 0.32; square via1 $x $y 0.26; square m2 $x $y 0.32}
+    via2 {square m2 $x $y 0.38; square via2 $x $y 0.28; square m3 $x $y 0.38}
+    via3 {square m3 $x $y 0.38; square via3 $x $y 0.32; square m4 $x $y 0.38}
+  }
+}
+
+proc hwire {layer y x1 x2 {width 0.32}} {
+  set h [expr {$width / 2.0}]
+  rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.23}} {
+  set h [expr {$width / 2.0}]
+  rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc tag {name layer x y} {
+  square $layer $x $y 0.2
+  box values [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
+  label $name c $layer
+  port make
+}
+
+# One cell per device from the kit's generator, gate pad up (U) or down (D).
+proc device {name kind w l orient x y} {
+  global devices
+  set top [expr {$orient eq "U"}]
+  load lofic_core_$name
+  set p [dict merge [sky130::sky130_fd_pr__${kind}fet_g5v0d10v5_defaults] \
+    [list w $w l $l guard 1 topc $top botc [expr {1 - $top}]]]
+  sky130::sky130_fd_pr__${kind}fet_g5v0d10v5_draw $p
+  save lofic_core_$name
+  load lofic_core
+  box values [um $x] [um $y] [um $x] [um $y]
+  getcell lofic_core_$name child 0 0
+  dict set devices $name [dict create kind $kind w $w l $l orient $orient x $x y $y]
+}
+
+proc devget {name key} {
+  global devices
+  return [dict get $devices $name $key]
+}
+
+# Source and drain strips: x of the strip centre and its y span.
+proc sdx {name side} {
+  set off [expr {[devget $name l] / 2.0 + 0.145}]
+  return [expr {[devget $name x] + ($side eq "L" ? -$off : $off)}]
+}
+proc sdy {name} {
+  set w [devget $name w]
+  set off [expr {[devget $name kind] eq "n" ? 0.155 : 0.18}]
+  if {[devget $name orient] eq "U"} {set off [expr {-$off}]}
+  set yc [expr {[devget $name y] + $off}]
+  return [list [expr {$yc - $w/2.0}] [expr {$yc + $w/2.0}]]
+}
+proc sdmid {name} {
+  lassign [sdy $name] a b
+  return [expr {($a + $b) / 2.0}]
+}
+# Gate pad centre.
+proc gy {name} {
+  set off [expr {[devget $name w] / 2.0 + ([devget $name kind] eq "n" ? 0.12 : 0.14)}]
+  return [expr {[devget $name y] + ([devget $name orient] eq "U" ? $off : -$off)}]
+}
+# Guard ring centre lines.
+proc ringx {name side} {
+  set off [expr {[devget $name l] / 2.0 + 0.96 - 0.145}]
+  return [expr {[devget $name x] + ($side eq "L" ? -$off : $off)}]
+}
+proc ringy {name side} {
+  set off [expr {[devget $name w] / 2.0 + ([devget $name kind] eq "n" ? 0.955 : 0.98) - 0.145}]
+  return [expr {[devget $name y] + ($side eq "B" ? -$off : $off)}]
+}
+proc ringhalf {name} {
+  return [expr {[devget $name l] / 2.0 + 0.96}]
+}
+
+# Stub from a strip or gate pad to a horizontal m2 wire at y, with its via.
+proc sdstub {name side y} {
+  set x [sdx $name $side]
+  vwire m1 $x [sdmid $name] $y
+  via via1 $x $y
+}
+proc gstub {name y} {
+  set x [devget $name x]
+  vwire m1 $x [gy $name] $y
+  via via1 $x $y
+}
+# Jumper between facing strips of two neighbours.
+proc jumper {left right} {
+  lassign [sdy $left] a1 b1
+  lassign [sdy $right] a2 b2
+  set y1 [expr {max($a1, $a2) + 0.05}]
+  set y2 [expr {min($b1, $b2) - 0.05}]
+  rect m1 [sdx $left R] $y1 [sdx $right L] $y2
+  return [expr {([sdx $left R] + [sdx $right L]) / 2.0}]
+}
+# Strip tied to its own guard ring.
+proc ringtie {name side} {
+  set xr [ringx $name $side]
+  set y [sdmid $name]
+  rect m1 [sdx $name $side] [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+  via mcon $xr $y
+}
+
+# Place a row left to right with 0.4 um between guard rings. A shared ring side
+# brings the HV implants of neighbours closer than their 0.7 um spacing, and
+# abutting rings put their li and contacts too close.
+proc row {list x0 y} {
+  set x $x0
+  foreach {name kind w l orient} $list {
+    set half [expr {$l / 2.0 + 0.96}]
+    set x [expr {$x + $half}]
+    device $name $kind $w $l $orient $x $y
+    set x [expr {$x + $half + 0.4}]
+  }
+}
+
+proc pick {list names} {
+  set result {}
+  foreach wanted $names {
+    foreach {name kind w l orient} $list {
+      if {$name eq $wanted} {lappend result $name $kind $w $l $orient}
+    }
+  }
+  return $result
+}
+
+# START
+# Cells are written where the script runs, so it works inside the output folder.
+set devices [dict create]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
+load lofic_core
+
+# ISLANDS
+# Each deep n-well island is sized from its devices; the ring tap keeps 0.4 um clear.
+set px0 $island_p
+device sf n 1 0.5 D [expr {$px0 + 3.0}] $row2
+row [pick $pixel {prst sgp}] [expr {$px0 + 5.54}] $row2
+set px1 [expr {[ringx sgp R] + 0.145 + 0.615}]
+set fx0 [expr {$px1 + $island_space}]
+row [pick $feedback {base s0 s1 s2 s3}] [expr {$fx0 + 2.01}] $row2
+row [pick $feedback {p3 p2 p1 p0 hd}] [expr {[ringx s3 R] + 0.145 + 0.18 + 0.8 + 0.33}] $row2
+set fx1 [expr {[ringx hd R] + 0.145 + 0.615}]
+foreach {x0 x1} [list $px0 $px1 $fx0 $fx1] {
+  box values [um $x0] [um [expr {$row2 - $island_half}]] [um $x1] [um [expr {$row2 + $island_half}]]
+  sky130::mvdeep_nwell_draw
+}
+
+# The PMOS wells join the island's ring well; separate HV wells need 2 um between them.
+foreach {name x1} [list prst $px1 p3 $fx1] {
+  rect nwell [expr {[ringx $name L] - 0.145 - 0.33}] [expr {$row2 - $island_half}] $x1 [expr {$row2 + $island_half}]
+}
+
+# ROW 1: SINK, PIXEL SWITCHES, NG1
+row $sink 0.0 $row1
+row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
+row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
+
+# ROW 3: INJECTOR DRIVERS
+row [pick $injector {n5}] 9.0 $row3
+row [pick $injector {p5 p8}] [expr {[ringx n5 R] + 0.145 + 1.5}] $row3
+row [pick $injector {n8}] [expr {[ringx p8 R] + 0.145 + 1.5}] $row3
+
+# MID TRACKS
+# Horizontal m2 between row 1 and row 2. Nets that share a track lie apart in x;
+# each track runs between the outermost of its drops.
+set track [dict create COL 2.5 N2 2.5 SFS 3.2 N1 3.2 FD 3.9 N0 3.9 CSY 4.6 NGT 4.6 CSX 5.3 NB 5.3]
+set drops [dict create]
+proc t {net} {global track; return [dict get $track $net]}
+proc drop {net x y0} {
+  global drops
+  vwire m1 $x $y0 [t $net]
+  via via1 $x [t $net]
+  dict lappend drops $net $x
+}
+proc label_stub {name port dir} {
+  vwire m1 [devget $name x] [gy $name] [expr {[gy $name] + $dir * 1.0}]
+  tag $port m1 [devget $name x] [expr {[gy $name] + $dir * 0.9}]
+}
+
+# SINK WIRING
+jumper rl rh
+jumper oh ol
+ringtie rl L
+ringtie ol R
+set x [sdx rh R]
+rect m1 [expr {$x - 0.4}] [expr {[gy rh] - 0.115}] [expr {$x + 0.115}] [expr {[lindex [sdy rh] 0] + 0.3}]
+set ibn [expr {$row1 - 2.6}]
+foreach name {rl rh oh ol} {gstub $name $ibn}
+hwire m2 $ibn [devget rl x] [devget ol x]
+tag IBN m2 [devget rl x] $ibn
+drop COL [sdx oh L] [sdmid oh]
+drop COL [sdx sel L] [sdmid sel]
+tag COL m1 [sdx oh L] [expr {[t COL] - 0.5}]
+
+# PIXEL WIRING
+foreach {name port} {sel SEL tg TG sgn SG} {label_stub $name $port -1}
+vwire m1 [sdx tg L] [sdmid tg] [expr {[sdmid tg] + 1.0}]
+tag PD m1 [sdx tg L] [expr {[sdmid tg] + 0.9}]
+drop FD [jumper tg sgn] [sdmid tg]
+drop CSX [sdx sgn R] [sdmid sgn]
+drop SFS [sdx sel R] [sdmid sel]
+
+# follower: source and well to SFS on the left, drain to the PMOS well on the right
+set ys [sdmid sf]
+set xl [expr {$px0 - 1.0}]
+rect m1 [sdx sf L] [expr {$ys - 0.15}] $xl [expr {$ys + 0.15}]
+via mcon [ringx sf L] $ys
+drop SFS $xl $ys
+rect m1 [sdx sf R] [expr {$ys - 0.15}] [ringx prst L] [expr {$ys + 0.15}]
+via mcon [ringx prst L] $ys
+drop FD [devget sf x] [gy sf]
+set csx_p [jumper prst sgp]
+drop CSX $csx_p [sdmid prst]
+drop FD [sdx sgp R] [sdmid sgp]
+vwire m1 [sdx prst L] [sdmid prst] [expr {[sdmid prst] - 1.0}]
+tag VRST m1 [sdx prst L] [expr {[sdmid prst] - 0.9}]
+foreach {name port} {prst RSTB sgp SGB} {label_stub $name $port 1}
+
+# FEEDBACK WIRING
+jumper sw ng1
+jumper ng1 ycl
+ringtie ycl R
+vwire m1 [sdx sw L] [sdmid sw] [expr {[sdmid sw] - 1.0}]
+tag VFBS m1 [sdx sw L] [expr {[sdmid sw] - 0.9}]
+label_stub sw FBEN 1
+label_stub ycl FBOFF -1
+drop CSX [devget ng1 x] [gy ng1]
+drop CSY [sdx ycl L] [sdmid ycl]
+
+# stack: base at CSY with its well, then the chain nodes to the bypass switches
+rect m1 [ringx base L] [expr {[sdmid base] - 0.15}] [sdx base L] [expr {[sdmid base] + 0.15}]
+via mcon [ringx base L] [sdmid base]
+drop CSY [sdx base L] [sdmid base]
+foreach {left right net} {base s0 NB s0 s1 N0 s1 s2 N1 s2 s3 N2 p3 p2 N2 p2 p1 N1 p1 p0 N0} {
+  drop $net [jumper $left $right] [sdmid $left]
+}
+drop NB [sdx p0 R] [sdmid p0]
+drop NGT [sdx s3 R] [sdmid s3]
+drop NGT [sdx p3 L] [sdmid p3]
+drop NGT [sdx hd L] [sdmid hd]
+vwire m1 [sdx hd R] [sdmid hd] [expr {[sdmid hd] - 1.5}]
+tag VDDFB m1 [sdx hd R] [expr {[sdmid hd] - 1.4}]
+
+# NG2 gates joined through their pads, then down to NGT beside the stack
+set xg [expr {[ringx s3 R] + 0.75}]
+hwire m1 [gy base] [devget base x] $xg 0.23
+drop NGT $xg [gy base]
+foreach {name port} {p3 FE3 p2 FE2 p1 FE1 p0 FE0 hd FBENB} {label_stub $name $port 1}
+
+# CSX STACK
+# CSX leaves the mid track between the islands and climbs to m4.
+set xs [expr {$px1 + 2.6}]
+dict lappend drops CSX $xs
+via via2 $xs [t CSX]
+via via3 $xs [t CSX]
+square m3 $xs [t CSX] 0.5
+
+# LOFIC CAPACITOR
+# Drawn over the reset and separation PMOS; bottom plate on m3, top on m4.
+set cx0 [expr {([devget prst x] + [devget sgp x] - $cs_side) / 2.0}]
+set cy0 [expr {$row2 - $cs_side / 2.0}]
+set cx1 [expr {$cx0 + $cs_side}]
+set cy1 [expr {$cy0 + $cs_side}]
+rect mimcap $cx0 $cy0 $cx1 $cy1
+rect m3 [expr {$cx0 - 0.14}] [expr {$cy0 - 0.14}] [expr {$cx1 + 0.14}] [expr {$cy1 + 0.14}]
+rect mimcc [expr {$cx0 + 0.2}] [expr {$cy0 + 0.2}] [expr {$cx1 - 0.2}] [expr {$cy1 - 0.2}]
+rect m4 [expr {$cx0 + 0.1}] [expr {$cy0 + 0.1}] [expr {$cx1 - 0.1}] [expr {$cy1 - 0.1}]
+set xy [expr {$cx0 + 1.0}]
+vwire m3 $xy [expr {$cy0 - 0.14}] [t CSY] 0.4
+via via2 $xy [t CSY]
+dict lappend drops CSY $xy
+set ym [expr {($cy0 + $cy1) / 2.0}]
+hwire m4 $ym [expr {$cx1 - 0.1}] [expr {$xs + 0.19}] 1.0
+vwire m4 $xs [t CSX] [expr {$ym + 0.5}] 0.38
+
+foreach net [dict keys $drops] {
+  set xs_net [dict get $drops $net]
+  hwire m2 [t $net] [tcl::mathfunc::min {*}$xs_net] [tcl::mathfunc::max {*}$xs_net]
+}
+
+# SUPPLY AND WELLS
+# Both island rings and the injector well tie to their nets above row 2.
+set yv [expr {$row2 + $island_half}]
+foreach x0 [list $px0 $fx0] {
+  via mcon [expr {$x0 + 0.8}] $yv
+  via via1 [expr {$x0 + 0.8}] $yv
+}
+hwire m2 $yv [expr {$px0 + 0.8}] [expr {$fx0 + 0.8}]
+tag VDD2 m2 [expr {$px0 + 0.8}] $yv
+rect m1 [expr {[ringx rl L] - 0.2}] [expr {[ringy rl B] - 0.145}] [expr {[ringx rl L] + 0.2}] [expr {[ringy rl B] + 0.145}]
+via mcon [ringx rl L] [ringy rl B]
+tag VSS m1 [ringx rl L] [ringy rl B]
+
+# INJECTOR DRIVERS
+ringtie n5 L
+ringtie n8 R
+set b5 [jumper n5 p5]
+set vinj [jumper p5 p8]
+set b8 [jumper p8 n8]
+via mcon [ringx p5 R] [sdmid p5]
+vwire m1 $vinj [sdmid p5] [expr {[sdmid p5] - 1.0}]
+tag VINJ m1 $vinj [expr {[sdmid p5] - 0.9}]
+foreach {a b port} {n5 p5 INJ5 p8 n8 INJ8} {
+  set yl [expr {[gy $b] + 0.6}]
+  vwire m1 [devget $a x] [gy $a] $yl
+  vwire m1 [devget $b x] [gy $b] $yl
+  hwire m1 $yl [devget $a x] [devget $b x] 0.26
+  tag $port m1 [devget $a x] $yl
+}
+
+# INJECTOR ARRAY
+# Units on a fixed pitch with their own m3 plates; each plate has a tab below it
+# for the via2 to its group's m2 line (B5 upper, B8 lower). Dummy plates are tied
+# to their tops through a via3 on the tab, and all tops share the m4 of CSX.
+lassign $array_origin ax ay
+set pitch_x [expr {$unit + $unit_gap_x}]
+set pitch_y [expr {$unit + $unit_gap_y}]
+set ncol [llength [lindex $pattern 0]]
+set nrow [llength $pattern]
+set arx1 [expr {$ax + ($ncol - 1) * $pitch_x + $unit}]
+set xl5 [expr {$ax - 1.6}]
+set xl8 [expr {$ax - 2.3}]
+for {set j 0} {$j < $nrow} {incr j} {
+  set kinds [lindex $pattern [expr {$nrow - 1 - $j}]]
+  set y [expr {$ay + $j * $pitch_y}]
+  set line5 [expr {$y - 0.29}]
+  set line8 [expr {$y - 0.81}]
+  set used 0
+  for {set i 0} {$i < $ncol} {incr i} {
+    set kind [lindex $kinds $i]
+    set x [expr {$ax + $i * $pitch_x}]
+    set xc [expr {$x + $unit / 2.0}]
+    rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 1.03}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
+    switch $kind {
+      A {via via2 $xc $line5; set used 1}
+      B {via via2 $xc $line8; set used 1}
+      D {
+        via via3 $xc [expr {$y - 0.6}]
+        vwire m4 $xc [expr {$y - 0.6}] [expr {$y + 0.5}] 0.38
+      }
+    }
+  }
+  hwire m4 [expr {$y + 0.5}] [expr {$ax - 1.2}] [expr {$arx1 - 0.1}] 0.8
+  if {$used} {
+    hwire m2 $line5 $xl5 $arx1 0.38
+    hwire m2 $line8 $xl8 $arx1 0.38
+    via via1 $xl5 $line5
+    via via1 $xl8 $line8
+  }
+}
+vwire m4 [expr {$ax - 0.8}] [expr {$ay + 0.1}] [expr {$ay + ($nrow - 1) * $pitch_y + 0.9}] 0.8
+hwire m4 [expr {$ay + 0.5}] $xs [expr {$ax - 0.4}] 0.8
+vwire m4 $xs $ym [expr {$ay + 0.9}] 0.38
+set top5 [expr {$ay + 3 * $pitch_y - 0.29}]
+set top8 [expr {$ay + 3 * $pitch_y - 0.81}]
+
+# driver outputs to the array's collecting lines
+foreach {net x0 y0 xl top} [list B5 $b5 [expr {$row3 - 1.6}] $xl5 $top5 B8 $b8 [expr {$row3 - 2.3}] $xl8 $top8] {
+  vwire m1 $x0 [sdmid n5] $y0
+  via via1 $x0 $y0
+  hwire m2 $y0 $x0 $xl
+  via via1 $xl $y0
+  vwire m1 $xl $y0 $top 0.32
+}
+
+# OUTPUT
+select top cell
+save lofic_core
+gds write lofic_core.gds
+quit -noprompt
