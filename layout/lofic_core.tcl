@@ -106,12 +106,12 @@ proc tag {name layer x y} {
 }
 
 # One cell per device from the kit's generator, gate pad up (U) or down (D).
-proc device {name kind w l orient x y} {
+proc device {name kind w l orient x y {guard 1}} {
   global devices
   set top [expr {$orient eq "U"}]
   load lofic_core_$name
   set p [dict merge [sky130::sky130_fd_pr__${kind}fet_g5v0d10v5_defaults] \
-    [list w $w l $l guard 1 topc $top botc [expr {1 - $top}]]]
+    [list w $w l $l guard $guard topc $top botc [expr {1 - $top}]]]
   sky130::sky130_fd_pr__${kind}fet_g5v0d10v5_draw $p
   save lofic_core_$name
   load lofic_core
@@ -174,8 +174,8 @@ proc gstub {name y} {
 proc jumper {left right} {
   lassign [sdy $left] a1 b1
   lassign [sdy $right] a2 b2
-  set y1 [expr {max($a1, $a2) + 0.05}]
-  set y2 [expr {min($b1, $b2) - 0.05}]
+  set y1 [expr {max($a1, $a2)}]
+  set y2 [expr {min($b1, $b2)}]
   rect m1 [sdx $left R] $y1 [sdx $right L] $y2
   return [expr {([sdx $left R] + [sdx $right L]) / 2.0}]
 }
@@ -198,6 +198,19 @@ proc row {list x0 y} {
     device $name $kind $w $l $orient $x $y
     set x [expr {$x + $half + 0.4}]
   }
+}
+
+# Guardless devices on one p-well, 0.34 um between diffusions so that their HV
+# implants merge. Returns the right edge of the last diffusion.
+proc chain {list x0 y} {
+  set x $x0
+  foreach {name kind w l orient} $list {
+    set half [expr {$l / 2.0 + 0.29}]
+    set x [expr {$x + $half}]
+    device $name $kind $w $l $orient $x $y 0
+    set x [expr {$x + $half + 0.34}]
+  }
+  return [expr {$x - 0.34}]
 }
 
 proc pick {list names} {
@@ -225,13 +238,26 @@ device sf n 1 0.5 D [expr {$px0 + 3.0}] $row2
 row [pick $pixel {prst sgp}] [expr {$px0 + 5.54}] $row2
 set px1 [expr {[ringx sgp R] + 0.145 + 0.615}]
 set fx0 [expr {$px1 + $island_space}]
-row [pick $feedback {base s0 s1 s2 s3}] [expr {$fx0 + 2.01}] $row2
-row [pick $feedback {p3 p2 p1 p0 hd}] [expr {[ringx s3 R] + 0.145 + 0.18 + 0.8 + 0.33}] $row2
+set ng2_x0 [expr {$fx0 + 3.0}]
+set ng2_x1 [chain [pick $feedback {base s0 s1 s2 s3}] $ng2_x0 $row2]
+row [pick $feedback {p3 p2 p1 p0 hd}] [expr {$ng2_x1 + 2.3}] $row2
 set fx1 [expr {[ringx hd R] + 0.145 + 0.615}]
 foreach {x0 x1} [list $px0 $px1 $fx0 $fx1] {
   box values [um $x0] [um [expr {$row2 - $island_half}]] [um $x1] [um [expr {$row2 + $island_half}]]
   sky130::mvdeep_nwell_draw
 }
+
+# NG2 well with a tap at each end, since no n-diffusion in a deep n-well may lie
+# 15 um or more from a p-tap. An m2 line over the stack joins both taps to CSY.
+rect pwell [expr {$ng2_x0 - 1.2}] [expr {$row2 - 1.1}] [expr {$ng2_x1 + 1.2}] [expr {$row2 + 1.1}]
+set ng2_tap [expr {$ng2_x0 - 0.6}]
+foreach x [list $ng2_tap [expr {$ng2_x1 + 0.6}]] {
+  box values [um [expr {$x - 0.085}]] [um [expr {[sdmid base] - 0.25}]] [um [expr {$x + 0.085}]] [um [expr {[sdmid base] + 0.25}]]
+  sky130::mvsubconn_draw
+  via mcon $x [sdmid base]
+  via via1 $x [sdmid base]
+}
+hwire m2 [sdmid base] $ng2_tap [expr {$ng2_x1 + 0.6}]
 
 # The PMOS wells join the island's ring well; separate HV wells need 2 um between them.
 foreach {name x1} [list prst $px1 p3 $fx1] {
@@ -316,8 +342,7 @@ drop CSX [devget ng1 x] [gy ng1]
 drop CSY [sdx ycl L] [sdmid ycl]
 
 # stack: base at CSY with its well, then the chain nodes to the bypass switches
-rect m1 [ringx base L] [expr {[sdmid base] - 0.15}] [sdx base L] [expr {[sdmid base] + 0.15}]
-via mcon [ringx base L] [sdmid base]
+rect m1 $ng2_tap [expr {[sdmid base] - 0.15}] [sdx base L] [expr {[sdmid base] + 0.15}]
 drop CSY [sdx base L] [sdmid base]
 foreach {left right net} {base s0 NB s0 s1 N0 s1 s2 N1 s2 s3 N2 p3 p2 N2 p2 p1 N1 p1 p0 N0} {
   drop $net [jumper $left $right] [sdmid $left]
@@ -330,7 +355,7 @@ vwire m1 [sdx hd R] [sdmid hd] [expr {[sdmid hd] - 1.5}]
 tag VDDFB m1 [sdx hd R] [expr {[sdmid hd] - 1.4}]
 
 # NG2 gates joined through their pads, then down to NGT beside the stack
-set xg [expr {[ringx s3 R] + 0.75}]
+set xg [expr {$ng2_x1 + 1.2}]
 hwire m1 [gy base] [devget base x] $xg 0.23
 drop NGT $xg [gy base]
 foreach {name port} {p3 FE3 p2 FE2 p1 FE1 p0 FE0 hd FBENB} {label_stub $name $port 1}
@@ -367,7 +392,9 @@ foreach net [dict keys $drops] {
 }
 
 # SUPPLY AND WELLS
-# Both island rings and the injector well tie to their nets above row 2.
+# Both island rings tie to VDD2 above row 2, and the follower drain joins them in
+# metal. A source that met its net only through a well or the substrate would be
+# an open in the sign-off's LVS.
 set yv [expr {$row2 + $island_half}]
 foreach x0 [list $px0 $fx0] {
   via mcon [expr {$x0 + 0.8}] $yv
@@ -375,13 +402,33 @@ foreach x0 [list $px0 $fx0] {
 }
 hwire m2 $yv [expr {$px0 + 0.8}] [expr {$fx0 + 0.8}]
 tag VDD2 m2 [expr {$px0 + 0.8}] $yv
-rect m1 [expr {[ringx rl L] - 0.2}] [expr {[ringy rl B] - 0.145}] [expr {[ringx rl L] + 0.2}] [expr {[ringy rl B] + 0.145}]
+set xd [expr {([ringx sf R] + [ringx prst L]) / 2.0}]
+vwire m1 $xd $ys $yv
+via via1 $xd $yv
+
+# VSS line under row 1, fed from each NMOS source at VSS and from the drivers
+set yvss [expr {$row1 - 3.3}]
+foreach {name side} {rl L ol R ycl R} {
+  vwire m1 [ringx $name $side] [sdmid $name] $yvss
+  via via1 [ringx $name $side] $yvss
+}
+hwire m2 $yvss [ringx rl L] [ringx ycl R]
 via mcon [ringx rl L] [ringy rl B]
 tag VSS m1 [ringx rl L] [ringy rl B]
 
 # INJECTOR DRIVERS
 ringtie n5 L
 ringtie n8 R
+set xv [expr {([ringx rh R] + [ringx oh L]) / 2.0}]
+rect m1 $xv [expr {[sdmid n5] - 0.15}] [ringx n5 L] [expr {[sdmid n5] + 0.15}]
+vwire m1 $xv [sdmid n5] $yvss
+via via1 $xv $yvss
+set yt [expr {$row3 + 1.6}]
+foreach {name side} {n5 L n8 R} {
+  vwire m1 [ringx $name $side] [sdmid $name] $yt
+  via via1 [ringx $name $side] $yt
+}
+hwire m2 $yt [ringx n5 L] [ringx n8 R]
 set b5 [jumper n5 p5]
 set vinj [jumper p5 p8]
 set b8 [jumper p8 n8]
