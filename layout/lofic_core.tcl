@@ -213,6 +213,17 @@ proc chain {list x0 y} {
   return [expr {$x - 0.34}]
 }
 
+# The whole island is n-well but for a p-well window round its NMOS. Without the
+# fill, all of the island inside the ring is p-well and its junction to the deep
+# n-well hangs on the window's net (20 fF on CSY).
+proc fill_island {x0 x1 wx0 wy0 wx1 wy1} {
+  global row2 island_half
+  rect nwell $x0 [expr {$row2 - $island_half}] $x1 [expr {$row2 + $island_half}]
+  box values [um $wx0] [um $wy0] [um $wx1] [um $wy1]
+  erase nwell
+  paint pwell
+}
+
 proc pick {list names} {
   set result {}
   foreach wanted $names {
@@ -231,25 +242,28 @@ cd $out
 foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
 load lofic_core
 
-# ISLANDS
+# PIXEL ISLAND
 # Each deep n-well island is sized from its devices; the ring tap keeps 0.4 um clear.
+# The PMOS wells join the island's ring well, as separate HV wells need 2 um between them.
 set px0 $island_p
 device sf n 1 0.5 D [expr {$px0 + 3.0}] $row2
 row [pick $pixel {prst sgp}] [expr {$px0 + 5.54}] $row2
 set px1 [expr {[ringx sgp R] + 0.145 + 0.615}]
+box values [um $px0] [um [expr {$row2 - $island_half}]] [um $px1] [um [expr {$row2 + $island_half}]]
+sky130::mvdeep_nwell_draw
+fill_island $px0 $px1 [expr {[devget sf x] - 1.97}] [expr {$row2 - 2.2}] [expr {[devget sf x] + 1.97}] [expr {$row2 + 2.2}]
 set fx0 [expr {$px1 + $island_space}]
+
+# ROW 1: SINK, PIXEL SWITCHES, NG1
+row $sink 0.0 $row1
+row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
+row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
+
+# NG2 STACK
+# One p-well with a tap at each end, since no n-diffusion in a deep n-well may lie
+# 15 um or more from a p-tap. An m2 line over the stack joins both taps to CSY.
 set ng2_x0 [expr {$fx0 + 3.0}]
 set ng2_x1 [chain [pick $feedback {base s0 s1 s2 s3}] $ng2_x0 $row2]
-row [pick $feedback {p3 p2 p1 p0 hd}] [expr {$ng2_x1 + 2.3}] $row2
-set fx1 [expr {[ringx hd R] + 0.145 + 0.615}]
-foreach {x0 x1} [list $px0 $px1 $fx0 $fx1] {
-  box values [um $x0] [um [expr {$row2 - $island_half}]] [um $x1] [um [expr {$row2 + $island_half}]]
-  sky130::mvdeep_nwell_draw
-}
-
-# NG2 well with a tap at each end, since no n-diffusion in a deep n-well may lie
-# 15 um or more from a p-tap. An m2 line over the stack joins both taps to CSY.
-rect pwell [expr {$ng2_x0 - 1.2}] [expr {$row2 - 1.1}] [expr {$ng2_x1 + 1.2}] [expr {$row2 + 1.1}]
 set ng2_tap [expr {$ng2_x0 - 0.6}]
 foreach x [list $ng2_tap [expr {$ng2_x1 + 0.6}]] {
   box values [um [expr {$x - 0.085}]] [um [expr {[sdmid base] - 0.25}]] [um [expr {$x + 0.085}]] [um [expr {[sdmid base] + 0.25}]]
@@ -259,20 +273,18 @@ foreach x [list $ng2_tap [expr {$ng2_x1 + 0.6}]] {
 }
 hwire m2 [sdmid base] $ng2_tap [expr {$ng2_x1 + 0.6}]
 
-# The PMOS wells join the island's ring well; separate HV wells need 2 um between them.
-foreach {name x1} [list prst $px1 p3 $fx1] {
-  rect nwell [expr {[ringx $name L] - 0.145 - 0.33}] [expr {$row2 - $island_half}] $x1 [expr {$row2 + $island_half}]
-}
-
-# ROW 1: SINK, PIXEL SWITCHES, NG1
-row $sink 0.0 $row1
-row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
-row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
-
 # ROW 3: INJECTOR DRIVERS
 row [pick $injector {n5}] 9.0 $row3
 row [pick $injector {p5 p8}] [expr {[ringx n5 R] + 0.145 + 1.5}] $row3
 row [pick $injector {n8}] [expr {[ringx p8 R] + 0.145 + 1.5}] $row3
+
+# BYPASSES AND HEADER
+# They close the feedback island, which grows to the right with them.
+row [pick $feedback {p3 p2 p1 p0 hd}] [expr {$ng2_x1 + 2.3}] $row2
+set fx1 [expr {[ringx hd R] + 0.145 + 0.615}]
+box values [um $fx0] [um [expr {$row2 - $island_half}]] [um $fx1] [um [expr {$row2 + $island_half}]]
+sky130::mvdeep_nwell_draw
+fill_island $fx0 $fx1 [expr {$ng2_x0 - 1.6}] [expr {$row2 - 1.1}] [expr {$ng2_x1 + 1.6}] [expr {$row2 + 1.0}]
 
 # MID TRACKS
 # Horizontal m2 between row 1 and row 2. Nets that share a track lie apart in x;
@@ -460,7 +472,8 @@ for {set j 0} {$j < $nrow} {incr j} {
   set y [expr {$ay + $j * $pitch_y}]
   set line5 [expr {$y - 0.29}]
   set line8 [expr {$y - 0.81}]
-  set used 0
+  set end5 {}
+  set end8 {}
   for {set i 0} {$i < $ncol} {incr i} {
     set kind [lindex $kinds $i]
     set x [expr {$ax + $i * $pitch_x}]
@@ -469,8 +482,8 @@ for {set j 0} {$j < $nrow} {incr j} {
     rect m3 [expr {$x - 0.14}] [expr {$y - 1.03}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
     rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
     switch $kind {
-      A {via via2 $xc $line5; set used 1}
-      B {via via2 $xc $line8; set used 1}
+      A {via via2 $xc $line5; set end5 [expr {$xc + 0.19}]}
+      B {via via2 $xc $line8; set end8 [expr {$xc + 0.19}]}
       D {
         via via3 $xc [expr {$y - 0.6}]
         vwire m4 $xc [expr {$y - 0.6}] [expr {$y + 0.5}] 0.38
@@ -478,11 +491,13 @@ for {set j 0} {$j < $nrow} {incr j} {
     }
   }
   hwire m4 [expr {$y + 0.5}] [expr {$ax - 1.2}] [expr {$arx1 - 0.1}] 0.8
-  if {$used} {
-    hwire m2 $line5 $xl5 $arx1 0.38
-    hwire m2 $line8 $xl8 $arx1 0.38
-    via via1 $xl5 $line5
-    via via1 $xl8 $line8
+  # Each line stops at its last unit, so that it passes under as few dummy tabs
+  # (at CSX) as it must.
+  foreach line [list $line5 $line8] xl [list $xl5 $xl8] end [list $end5 $end8] {
+    if {$end ne ""} {
+      hwire m2 $line $xl $end 0.38
+      via via1 $xl $line
+    }
   }
 }
 vwire m4 [expr {$ax - 0.8}] [expr {$ay + 0.1}] [expr {$ay + ($nrow - 1) * $pitch_y + 0.9}] 0.8
