@@ -16,7 +16,6 @@ RTL     := rtl/lofic_ctrl.sv rtl/lofic_ctrl_cosim.sv
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
 MAGIC   ?= magic
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := $(BUILD)/layout
 
@@ -69,7 +68,6 @@ layout:
 	mkdir -p $(LAYOUT)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofic_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@test -s $(LAYOUT)/lofic_core.gds || { tail -n 5 $(LAYOUT)/magic.log >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/render.py $(LAYOUT)/lofic_core.gds $(LAYOUT)/lofic_core.png
 
 extract: layout
 	$(SIGNOFF) extract signoff/lofic_core.toml lofic_core

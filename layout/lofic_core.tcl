@@ -40,6 +40,8 @@ set injector {
 set unit 1.0
 set unit_gap_x 1.48
 set unit_gap_y 2.37
+set strap_reach 1.08
+set csx_column 1
 # A is the 5-unit group, B the 8-unit group, D a shorted dummy; the outer ring is all dummies.
 set pattern {
   {D D D D D D D}
@@ -435,12 +437,11 @@ set xv [expr {([ringx rh R] + [ringx oh L]) / 2.0}]
 rect m1 $xv [expr {[sdmid n5] - 0.15}] [ringx n5 L] [expr {[sdmid n5] + 0.15}]
 vwire m1 $xv [sdmid n5] $yvss
 via via1 $xv $yvss
-set yt [expr {$row3 + 1.6}]
 foreach {name side} {n5 L n8 R} {
-  vwire m1 [ringx $name $side] [sdmid $name] $yt
-  via via1 [ringx $name $side] $yt
+  vwire m1 [ringx $name $side] [sdmid $name] [expr {$row3 + 1.6}]
+  via via1 [ringx $name $side] [expr {$row3 + 1.6}]
 }
-hwire m2 $yt [ringx n5 L] [ringx n8 R]
+hwire m2 [expr {$row3 + 1.6}] [ringx n5 L] [expr {[lindex $array_origin 0] - 1.6}]
 set b5 [jumper n5 p5]
 set vinj [jumper p5 p8]
 set b8 [jumper p8 n8]
@@ -457,30 +458,36 @@ foreach {a b port} {n5 p5 INJ5 p8 n8 INJ8} {
 
 # INJECTOR ARRAY
 # Units on a fixed pitch with their own m3 plates; each plate has a tab below it
-# for the via2 to its group's m2 line (B5 upper, B8 lower). Dummy plates are tied
-# to their tops through a via3 on the tab, and all tops share the m4 of CSX.
+# for the via2 to its group's m2 line (B5 upper, B8 lower). The dummies are shorted
+# to VSS through a via3 on the tab. Dummies at CSX would couple to the plates
+# beside them, and the 8-unit group has 2.5 times the dummy neighbours of the 5-unit
+# group, which would skew the 8:5 charge ratio.
 lassign $array_origin ax ay
 set pitch_x [expr {$unit + $unit_gap_x}]
 set pitch_y [expr {$unit + $unit_gap_y}]
 set ncol [llength [lindex $pattern 0]]
 set nrow [llength $pattern]
-set arx1 [expr {$ax + ($ncol - 1) * $pitch_x + $unit}]
 set xl5 [expr {$ax - 1.6}]
 set xl8 [expr {$ax - 2.3}]
+proc cell_x {i} {global ax pitch_x; return [expr {$ax + $i * $pitch_x}]}
+proc cell_y {j} {global ay pitch_y; return [expr {$ay + $j * $pitch_y}]}
 for {set j 0} {$j < $nrow} {incr j} {
   set kinds [lindex $pattern [expr {$nrow - 1 - $j}]]
-  set y [expr {$ay + $j * $pitch_y}]
+  set y [cell_y $j]
   set line5 [expr {$y - 0.29}]
   set line8 [expr {$y - 0.81}]
   set end5 {}
   set end8 {}
+  set first {}
+  set last {}
   for {set i 0} {$i < $ncol} {incr i} {
     set kind [lindex $kinds $i]
-    set x [expr {$ax + $i * $pitch_x}]
+    set x [cell_x $i]
     set xc [expr {$x + $unit / 2.0}]
     rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
     rect m3 [expr {$x - 0.14}] [expr {$y - 1.03}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
     rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
+    rect m4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $unit - 0.1}] [expr {$y + $unit - 0.1}]
     switch $kind {
       A {via via2 $xc $line5; set end5 [expr {$xc + 0.19}]}
       B {via via2 $xc $line8; set end8 [expr {$xc + 0.19}]}
@@ -489,10 +496,16 @@ for {set j 0} {$j < $nrow} {incr j} {
         vwire m4 $xc [expr {$y - 0.6}] [expr {$y + 0.5}] 0.38
       }
     }
+    if {$kind ne "D"} {
+      if {$first eq ""} {set first $x}
+      set last [expr {$x + $unit}]
+    }
   }
-  hwire m4 [expr {$y + 0.5}] [expr {$ax - 1.2}] [expr {$arx1 - 0.1}] 0.8
-  # Each line stops at its last unit, so that it passes under as few dummy tabs
-  # (at CSX) as it must.
+
+  # CSX strap over this row's active units only
+  if {$first ne ""} {hwire m4 [expr {$y + 0.6}] [expr {$first - $strap_reach}] [expr {$last + $strap_reach}] 0.6}
+
+  # Each line stops at its last unit, so that it passes under as few dummy tabs as it must.
   foreach line [list $line5 $line8] xl [list $xl5 $xl8] end [list $end5 $end8] {
     if {$end ne ""} {
       hwire m2 $line $xl $end 0.38
@@ -500,11 +513,45 @@ for {set j 0} {$j < $nrow} {incr j} {
     }
   }
 }
-vwire m4 [expr {$ax - 0.8}] [expr {$ay + 0.1}] [expr {$ay + ($nrow - 1) * $pitch_y + 0.9}] 0.8
-hwire m4 [expr {$ay + 0.5}] $xs [expr {$ax - 0.4}] 0.8
-vwire m4 $xs $ym [expr {$ay + 0.9}] 0.38
-set top5 [expr {$ay + 3 * $pitch_y - 0.29}]
-set top8 [expr {$ay + 3 * $pitch_y - 0.81}]
+
+# dummy ring on m4: top row whole, bottom row in two halves either side of the CSX exit
+set gap_x [expr {[cell_x $csx_column] + $unit + $unit_gap_x / 2.0}]
+set ytop [expr {[cell_y [expr {$nrow - 1}]] + 0.5}]
+set ybot [expr {[cell_y 0] + 0.5}]
+set xleft [expr {[cell_x 0] + 0.5}]
+set xright [expr {[cell_x [expr {$ncol - 1}]] + 0.5}]
+hwire m4 $ytop $xleft $xright 0.8
+hwire m4 $ybot $xleft [expr {$gap_x - 0.8}] 0.8
+hwire m4 $ybot [expr {$gap_x + 0.8}] $xright 0.8
+vwire m4 $xleft $ybot $ytop 0.8
+vwire m4 $xright $ybot $ytop 0.8
+for {set j 1} {$j < $nrow - 1} {incr j} {
+  set kinds [lindex $pattern [expr {$nrow - 1 - $j}]]
+  set y [expr {[cell_y $j] + 0.5}]
+  for {set i 1} {$i < $ncol - 1} {incr i} {
+    if {[lindex $kinds $i] eq "D"} {
+      set xd [expr {[cell_x $i] + 0.5}]
+      hwire m4 $y [expr {$xd < $gap_x ? $xleft : $xd}] [expr {$xd < $gap_x ? $xd : $xright}] 0.8
+    }
+  }
+}
+
+# dummies to the drivers' VSS line, outside the 1.34 um that m3 keeps from a MIM
+set yt [expr {$row3 + 1.6}]
+set xvss [expr {$ax - 1.6}]
+via via2 $xvss $yt
+via via3 $xvss $yt
+square m3 $xvss $yt 0.5
+hwire m4 $yt $xvss $xleft 0.5
+
+# CSX: one m4 column in the gap between columns 2 and 3 joins the straps and leaves
+# through the dummy ring at the bottom, then runs back to the stack at xs.
+set yexit [expr {$ay - 1.6}]
+vwire m4 $gap_x $yexit [expr {[cell_y [expr {$nrow - 2}]] + 0.9}] 0.5
+hwire m4 $yexit $xs $gap_x 0.5
+vwire m4 $xs $ym $yexit 0.38
+set top5 [expr {[cell_y 3] - 0.29}]
+set top8 [expr {[cell_y 3] - 0.81}]
 
 # driver outputs to the array's collecting lines
 foreach {net x0 y0 xl top} [list B5 $b5 [expr {$row3 - 1.6}] $xl5 $top5 B8 $b8 [expr {$row3 - 2.3}] $xl8 $top8] {
