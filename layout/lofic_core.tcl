@@ -62,11 +62,11 @@ set sink {
 # FLOORPLAN
 set row1 0.0
 set row2 10.0
-set row3 20.0
 set island_p 8.6
 set island_space 6.3
 set island_half 3.6
-set array_origin {25.0 16.5}
+set driver_gap 1.5
+set array_space 3.2
 
 # HELPERS
 proc um {v} {return [format %.3fum $v]}
@@ -275,10 +275,11 @@ foreach x [list $ng2_tap [expr {$ng2_x1 + 0.6}]] {
 }
 hwire m2 [sdmid base] $ng2_tap [expr {$ng2_x1 + 0.6}]
 
-# ROW 3: INJECTOR DRIVERS
-row [pick $injector {n5}] 9.0 $row3
-row [pick $injector {p5 p8}] [expr {[ringx n5 R] + 0.145 + 1.5}] $row3
-row [pick $injector {n8}] [expr {[ringx p8 R] + 0.145 + 1.5}] $row3
+# INJECTOR DRIVERS
+# Row 1 after YCL; their well stays 4.5 um clear of the feedback island above.
+row [pick $injector {n5}] [expr {[ringx ycl R] + 0.545}] $row1
+row [pick $injector {p5 p8}] [expr {[ringx n5 R] + 0.145 + $driver_gap}] $row1
+row [pick $injector {n8}] [expr {[ringx p8 R] + 0.145 + $driver_gap}] $row1
 
 # BYPASSES AND HEADER
 # They close the feedback island, which grows to the right with them.
@@ -422,26 +423,16 @@ via via1 $xd $yv
 
 # VSS line under row 1, fed from each NMOS source at VSS and from the drivers
 set yvss [expr {$row1 - 3.3}]
-foreach {name side} {rl L ol R ycl R} {
+ringtie n5 L
+ringtie n8 R
+foreach {name side} {rl L ol R ycl R n5 L n8 R} {
   vwire m1 [ringx $name $side] [sdmid $name] $yvss
   via via1 [ringx $name $side] $yvss
 }
-hwire m2 $yvss [ringx rl L] [ringx ycl R]
 via mcon [ringx rl L] [ringy rl B]
 tag VSS m1 [ringx rl L] [ringy rl B]
 
 # INJECTOR DRIVERS
-ringtie n5 L
-ringtie n8 R
-set xv [expr {([ringx rh R] + [ringx oh L]) / 2.0}]
-rect m1 $xv [expr {[sdmid n5] - 0.15}] [ringx n5 L] [expr {[sdmid n5] + 0.15}]
-vwire m1 $xv [sdmid n5] $yvss
-via via1 $xv $yvss
-foreach {name side} {n5 L n8 R} {
-  vwire m1 [ringx $name $side] [sdmid $name] [expr {$row3 + 1.6}]
-  via via1 [ringx $name $side] [expr {$row3 + 1.6}]
-}
-hwire m2 [expr {$row3 + 1.6}] [ringx n5 L] [expr {[lindex $array_origin 0] - 1.6}]
 set b5 [jumper n5 p5]
 set vinj [jumper p5 p8]
 set b8 [jumper p8 n8]
@@ -462,7 +453,8 @@ foreach {a b port} {n5 p5 INJ5 p8 n8 INJ8} {
 # to VSS through a via3 on the tab. Dummies at CSX would couple to the plates
 # beside them, and the 8-unit group has 2.5 times the dummy neighbours of the 5-unit
 # group, which would skew the 8:5 charge ratio.
-lassign $array_origin ax ay
+set ax [expr {$fx1 + $array_space}]
+set ay [expr {$row1 - 2.0}]
 set pitch_x [expr {$unit + $unit_gap_x}]
 set pitch_y [expr {$unit + $unit_gap_y}]
 set ncol [llength [lindex $pattern 0]]
@@ -514,15 +506,15 @@ for {set j 0} {$j < $nrow} {incr j} {
   }
 }
 
-# dummy ring on m4: top row whole, bottom row in two halves either side of the CSX exit
+# dummy ring on m4: bottom row whole, top row in two halves either side of the CSX exit
 set gap_x [expr {[cell_x $csx_column] + $unit + $unit_gap_x / 2.0}]
 set ytop [expr {[cell_y [expr {$nrow - 1}]] + 0.5}]
 set ybot [expr {[cell_y 0] + 0.5}]
 set xleft [expr {[cell_x 0] + 0.5}]
 set xright [expr {[cell_x [expr {$ncol - 1}]] + 0.5}]
-hwire m4 $ytop $xleft $xright 0.8
-hwire m4 $ybot $xleft [expr {$gap_x - 0.8}] 0.8
-hwire m4 $ybot [expr {$gap_x + 0.8}] $xright 0.8
+hwire m4 $ybot $xleft $xright 0.8
+hwire m4 $ytop $xleft [expr {$gap_x - 0.8}] 0.8
+hwire m4 $ytop [expr {$gap_x + 0.8}] $xright 0.8
 vwire m4 $xleft $ybot $ytop 0.8
 vwire m4 $xright $ybot $ytop 0.8
 for {set j 1} {$j < $nrow - 1} {incr j} {
@@ -536,25 +528,26 @@ for {set j 1} {$j < $nrow - 1} {incr j} {
   }
 }
 
-# dummies to the drivers' VSS line, outside the 1.34 um that m3 keeps from a MIM
-set yt [expr {$row3 + 1.6}]
-set xvss [expr {$ax - 1.6}]
-via via2 $xvss $yt
-via via3 $xvss $yt
-square m3 $xvss $yt 0.5
-hwire m4 $yt $xvss $xleft 0.5
+# dummies to the VSS line under row 1, outside the 1.34 um that m3 keeps from a MIM
+set xvss [expr {$ax - 1.95}]
+via via2 $xvss $yvss
+via via3 $xvss $yvss
+square m3 $xvss $yvss 0.5
+hwire m4 [expr {$yvss - 0.2}] $xvss $xleft 0.5
+vwire m4 $xleft [expr {$yvss - 0.2}] $ybot 0.8
+hwire m2 $yvss [ringx rl L] $xvss
 
-# CSX: one m4 column in the gap between columns 2 and 3 joins the straps and leaves
-# through the dummy ring at the bottom, then runs back to the stack at xs.
-set yexit [expr {$ay - 1.6}]
-vwire m4 $gap_x $yexit [expr {[cell_y [expr {$nrow - 2}]] + 0.9}] 0.5
+# CSX: one m4 column between two array columns joins the straps and leaves through
+# the dummy ring at the top, then runs over the feedback island to the stack at xs.
+set yexit [expr {[cell_y [expr {$nrow - 1}]] + 2.0}]
+vwire m4 $gap_x [expr {[cell_y 1] + 0.3}] $yexit 0.5
 hwire m4 $yexit $xs $gap_x 0.5
-vwire m4 $xs $ym $yexit 0.38
+vwire m4 $xs [t CSX] $yexit 0.38
 set top5 [expr {[cell_y 3] - 0.29}]
 set top8 [expr {[cell_y 3] - 0.81}]
 
-# driver outputs to the array's collecting lines
-foreach {net x0 y0 xl top} [list B5 $b5 [expr {$row3 - 1.6}] $xl5 $top5 B8 $b8 [expr {$row3 - 2.3}] $xl8 $top8] {
+# driver outputs under the VSS line to the array's collecting lines
+foreach {x0 y0 xl top} [list $b5 [expr {$yvss - 0.7}] $xl5 $top5 $b8 [expr {$yvss - 1.4}] $xl8 $top8] {
   vwire m1 $x0 [sdmid n5] $y0
   via via1 $x0 $y0
   hwire m2 $y0 $x0 $xl
