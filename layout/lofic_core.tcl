@@ -1,5 +1,6 @@
 # SIZES
-# Devices are W, L in um and match circuits/lofic_*.spice; coordinates are device centres.
+# Each device: name, n or p, W and L in um as in circuits/lofic_*.spice, and its
+# gate pad up (U) or down (D). Coordinates are device centres.
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
 # pixel
@@ -127,7 +128,7 @@ proc devget {name key} {
   return [dict get $devices $name $key]
 }
 
-# Source and drain strips: x of the strip centre and its y span.
+# source and drain strips
 proc sdx {name side} {
   set off [expr {[devget $name l] / 2.0 + 0.145}]
   return [expr {[devget $name x] + ($side eq "L" ? -$off : $off)}]
@@ -143,12 +144,12 @@ proc sdmid {name} {
   lassign [sdy $name] a b
   return [expr {($a + $b) / 2.0}]
 }
-# Gate pad centre.
+# gate pad centre
 proc gy {name} {
   set off [expr {[devget $name w] / 2.0 + ([devget $name kind] eq "n" ? 0.12 : 0.14)}]
   return [expr {[devget $name y] + ([devget $name orient] eq "U" ? $off : -$off)}]
 }
-# Guard ring centre lines.
+# guard ring centre lines
 proc ringx {name side} {
   set off [expr {[devget $name l] / 2.0 + 0.96 - 0.145}]
   return [expr {[devget $name x] + ($side eq "L" ? -$off : $off)}]
@@ -157,22 +158,14 @@ proc ringy {name side} {
   set off [expr {[devget $name w] / 2.0 + ([devget $name kind] eq "n" ? 0.955 : 0.98) - 0.145}]
   return [expr {[devget $name y] + ($side eq "B" ? -$off : $off)}]
 }
-proc ringhalf {name} {
-  return [expr {[devget $name l] / 2.0 + 0.96}]
-}
 
-# Stub from a strip or gate pad to a horizontal m2 wire at y, with its via.
-proc sdstub {name side y} {
-  set x [sdx $name $side]
-  vwire m1 $x [sdmid $name] $y
-  via via1 $x $y
-}
+# gate stub to an m2 wire
 proc gstub {name y} {
   set x [devget $name x]
   vwire m1 $x [gy $name] $y
   via via1 $x $y
 }
-# Jumper between facing strips of two neighbours.
+# jumper between facing strips
 proc jumper {left right} {
   lassign [sdy $left] a1 b1
   lassign [sdy $right] a2 b2
@@ -181,7 +174,7 @@ proc jumper {left right} {
   rect m1 [sdx $left R] $y1 [sdx $right L] $y2
   return [expr {([sdx $left R] + [sdx $right L]) / 2.0}]
 }
-# Strip tied to its own guard ring.
+# strip to its own guard ring
 proc ringtie {name side} {
   set xr [ringx $name $side]
   set y [sdmid $name]
@@ -543,8 +536,8 @@ set yexit [expr {[cell_y [expr {$nrow - 1}]] + 2.0}]
 vwire m4 $gap_x [expr {[cell_y 1] + 0.3}] $yexit 0.5
 hwire m4 $yexit $xs $gap_x 0.5
 vwire m4 $xs [t CSX] $yexit 0.38
-set top5 [expr {[cell_y 3] - 0.29}]
-set top8 [expr {[cell_y 3] - 0.81}]
+set top5 [expr {[cell_y [expr {$nrow - 2}]] - 0.29}]
+set top8 [expr {[cell_y [expr {$nrow - 2}]] - 0.81}]
 
 # driver outputs under the VSS line to the array's collecting lines
 foreach {x0 y0 xl top} [list $b5 [expr {$yvss - 0.7}] $xl5 $top5 $b8 [expr {$yvss - 1.4}] $xl8 $top8] {
