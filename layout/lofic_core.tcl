@@ -255,18 +255,15 @@ row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
 row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
 
 # NG2 STACK
-# One p-well with a tap at each end, since no n-diffusion in a deep n-well may lie
-# 15 um or more from a p-tap. An m2 line over the stack joins both taps to CSY.
+# One p-well with its tap between the base and the trim segments: no n-diffusion in a
+# deep n-well may lie 15 um or more from a p-tap, and from there both ends are closer.
 set ng2_x0 [expr {$fx0 + 3.0}]
-set ng2_x1 [chain [pick $feedback {base s0 s1 s2 s3}] $ng2_x0 $row2]
-set ng2_tap [expr {$ng2_x0 - 0.6}]
-foreach x [list $ng2_tap [expr {$ng2_x1 + 0.6}]] {
-  box values [um [expr {$x - 0.085}]] [um [expr {[sdmid base] - 0.25}]] [um [expr {$x + 0.085}]] [um [expr {[sdmid base] + 0.25}]]
-  sky130::mvsubconn_draw
-  via mcon $x [sdmid base]
-  via via1 $x [sdmid base]
-}
-hwire m2 [sdmid base] $ng2_tap [expr {$ng2_x1 + 0.6}]
+set base_x1 [chain [pick $feedback {base}] $ng2_x0 $row2]
+set ng2_tap [expr {$base_x1 + 0.605}]
+set ng2_x1 [chain [pick $feedback {s0 s1 s2 s3}] [expr {$base_x1 + 1.21}] $row2]
+box values [um [expr {$ng2_tap - 0.085}]] [um [expr {[sdmid base] - 0.25}]] [um [expr {$ng2_tap + 0.085}]] [um [expr {[sdmid base] + 0.25}]]
+sky130::mvsubconn_draw
+via mcon $ng2_tap [sdmid base]
 
 # INJECTOR DRIVERS
 # Row 1 after YCL; their well stays 4.5 um clear of the feedback island above.
@@ -280,7 +277,7 @@ row [pick $feedback {p3 p2 p1 p0 hd}] [expr {$ng2_x1 + 2.3}] $row2
 set fx1 [expr {[ringx hd R] + 0.145 + 0.615}]
 box values [um $fx0] [um [expr {$row2 - $island_half}]] [um $fx1] [um [expr {$row2 + $island_half}]]
 sky130::mvdeep_nwell_draw
-fill_island $fx0 $fx1 [expr {$ng2_x0 - 1.6}] [expr {$row2 - 1.1}] [expr {$ng2_x1 + 1.6}] [expr {$row2 + 1.0}]
+fill_island $fx0 $fx1 [expr {$ng2_x0 - 1.0}] [expr {$row2 - 1.05}] [expr {$ng2_x1 + 1.0}] [expr {$row2 + 0.95}]
 
 # MID TRACKS
 # Horizontal m2 between row 1 and row 2. Nets that share a track lie apart in x;
@@ -349,10 +346,12 @@ label_stub ycl FBOFF -1
 drop CSX [devget ng1 x] [gy ng1]
 drop CSY [sdx ycl L] [sdmid ycl]
 
-# stack: base at CSY with its well, then the chain nodes to the bypass switches
-rect m1 $ng2_tap [expr {[sdmid base] - 0.15}] [sdx base L] [expr {[sdmid base] + 0.15}]
+# stack: base and well tap at CSY, then the chain nodes to the bypass switches
 drop CSY [sdx base L] [sdmid base]
-foreach {left right net} {base s0 NB s0 s1 N0 s1 s2 N1 s2 s3 N2 p3 p2 N2 p2 p1 N1 p1 p0 N0} {
+drop CSY $ng2_tap [sdmid base]
+drop NB [sdx base R] [sdmid base]
+drop NB [sdx s0 L] [sdmid s0]
+foreach {left right net} {s0 s1 N0 s1 s2 N1 s2 s3 N2 p3 p2 N2 p2 p1 N1 p1 p0 N0} {
   drop $net [jumper $left $right] [sdmid $left]
 }
 drop NB [sdx p0 R] [sdmid p0]

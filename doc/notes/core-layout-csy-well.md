@@ -17,25 +17,31 @@ about 140 um2, and not just the area round the stack.
 | Smaller drawn p-well rectangle round the stack | 35.7 fF | 19.6 fF | not run | no effect, replaced |
 | Each island filled with n-well but for a window round its NMOS | 22.5 fF | 9.1 fF | 173.2 | yes |
 | Injector dummies to VSS, array beside the feedback island | 22.5 fF | 9.1 fF | 173.7 | yes |
+| Well window 0.3 um shorter at each end and 0.1 um lower | 21.9 fF | 8.6 fF | not run | yes |
+| One tap between the base and the trim segments, no m2 line over the stack | 20.0 fF | 7.9 fF | 168.9 | yes |
 
-- The stack has a tap at each end because no n-diffusion in a deep n-well may lie 15 um
-  or more from a p-tap (LU.2.1). An m2 line over the stack joins both taps to CSY.
+- No n-diffusion in a deep n-well may lie 15 um or more from a p-tap (LU.2.1), so the
+  23 um stack first had a tap at each end, joined to CSY by an m2 line over the stack.
+  That line alone carried 2.6 fF of CSY. One tap in the middle of the stack reaches
+  both ends and drops straight to the CSY track.
+- The window must stay 2 um high, the spacing of two HV n-wells across it (nwell.8).
 - The fill also took 0.6 fF off SFS, the follower's isolated well.
 
 ## Waveforms now
 
 At the tenth strobe, at the bottom of the range, CSX is 24.7 mV from its final value
 20 ns after the edge, 3.3 mV after 100 ns and 0.25 mV after 200 ns; the schematic has
-7.5, 1.2 and 0.11 mV. At the first strobe the step itself is larger (41 mV against 24 mV
-after 20 ns) and settles within 100 ns on both.
+7.5, 1.2 and 0.11 mV (run made before the last two rows of the table). At the first
+strobe the step itself is larger (41 mV against 24 mV after 20 ns) and settles within
+100 ns on both.
 
 ## Still open
 
-The drawn core meets the 200 ns with 26 ns to spare but is 37 ns slower than the
-schematic. What is left on CSY is the well window (9.1 fF to VDD2), NG2's gate line over
-its own well (4.7 fF to NGT), and the CS plate edge with the CSX tracks (4.0 fF to
-CSX). The next step is to fold the stack into two rows of about 12 um, which halves the
-well window and the NGT line.
+The drawn core meets the 200 ns with 31 ns to spare but is 33 ns slower than the
+schematic. What is left on CSY is the well window (7.9 fF to VDD2), the CS plate edge
+with the CSX tracks (4.0 fF to CSX) and NG2's gate line over its own well (3.5 fF to
+NGT). Folding the stack would not shrink the window, whose area follows the diffusion;
+a narrower window needs the tap and the nwell spacing looked at again.
 
 Figures: `signoff run signoff/lofic_core.toml -j 2` at each step, and `signoff sim
 signoff/lofic_core.toml settle --corner ss_cold` with and without `--schematic` for the
