@@ -32,13 +32,14 @@ After that the scratch copy matched: 41 devices and 23 ports.
 | Neighbours sharing one guard ring side: HV n-implants 0.68 um apart | hvntm.2, 0.7 um | 0.4 um between rings |
 | Neighbours with abutting rings: li and contacts of the two rings 0.12 um apart | li.3, licon.2 | as above |
 | PMOS wells 1 um from the island's ring well | nwell.8, 2 um between HV wells | wells joined to the ring |
-| One tap for the 23 um NG2 stack | LU.2.1, n-diffusion under 15 um from a p-tap | a tap at each end |
+| One tap at the end of the 23 um NG2 stack | LU.2.1, n-diffusion under 15 um from a p-tap | the tap moved between the base and the trim segments |
+| NG2 well window 1.7 um high | nwell.8, 2 um between HV wells | window 2 um high |
 | Drop stubs beside the strip ends of close neighbours | met1.2 | jumpers over the whole strip overlap |
 | Via stack on the CSX track | met3.6, 0.24 um2 | 0.5 um m3 pad |
 
 Moving the injector drivers into row 1 keeps their n-well 4.8 um from the feedback
 island (4.5 um needed), and moving the array beside the island took the core from
-2438 um2 to 1695 um2.
+2438 um2 to 1695 um2; the NG2 tap in the middle of the stack made it 1712 um2.
 
 Figures: `signoff run signoff/lofic_core.toml --only drc -j 2` for each rule row, and
 `signoff run signoff/lofic_core.toml --only lvs` in the scratch copy.
