@@ -29,11 +29,11 @@ about 140 um2, and not just the area round the stack.
 
 ## Waveforms now
 
-At the tenth strobe, at the bottom of the range, CSX is 24.7 mV from its final value
-20 ns after the edge, 3.3 mV after 100 ns and 0.25 mV after 200 ns; the schematic has
-7.5, 1.2 and 0.11 mV (run made before the last two rows of the table). At the first
-strobe the step itself is larger (41 mV against 24 mV after 20 ns) and settles within
-100 ns on both.
+At the tenth strobe, at the bottom of the range, CSX is 24.4 mV from its final value
+20 ns after the edge, 3.0 mV after 100 ns and 0.22 mV after 200 ns; the schematic has
+7.5, 1.2 and 0.11 mV. At the first strobe the step itself is larger (39 mV against
+24 mV after 20 ns) and settles within 100 ns on both. The tail, not the first step, sets
+the figure, and it is longest where NG1 and NG2 carry least current.
 
 ## Still open
 
