@@ -488,6 +488,11 @@ for {set j 0} {$j < $nrow} {incr j} {
 
   # CSX strap over this row's active units only
   if {$first ne ""} {hwire m4 [expr {$y + 0.6}] [expr {$first - $strap_reach}] [expr {$last + $strap_reach}] 0.6}
+  # CSX stub beside the end B units of rows 1 and 3, which brings the 8-unit group's
+  # share of the CSX wiring up to 8:5
+  if {$first ne "" && $first == [cell_x 1]} {
+    vwire m4 [expr {[cell_x 1] - $unit_gap_x / 2.0}] [expr {$y - 1.03}] [expr {$y + $unit + 0.14}] 0.5
+  }
 
   # Each line stops at its last unit, so that it passes under as few dummy tabs as it must.
   foreach line [list $line5 $line8] xl [list $xl5 $xl8] end [list $end5 $end8] {

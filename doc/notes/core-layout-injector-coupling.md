@@ -23,17 +23,20 @@ its unit count. And in the checkerboard the 8-unit group has 16 dummy neighbours
 | CSX column between array columns 1 and 2, not 2 and 3 | 1.35 fF | 2.05 fF | -0.45 % | yes |
 | Straps reach 1.28 um | 1.35 fF | 2.07 fF | -0.43 % | no, kept 0.3 um from the dummies |
 | Array moved beside the feedback island | 1.29 fF | 1.97 fF | -0.41 % | yes |
+| CSX stub in the gap left of the end B units of rows 1 and 3 | 1.32 fF | 2.12 fF | +0.06 % | yes |
 
 The CSX column joins the three rows of straps and couples to the units either side of
 its gap. Between columns 2 and 3 those are three A and three B units, a 1:1 share; between
 columns 1 and 2 they are two A and three B, near the 5:8 wanted.
 
+The last step adds coupling to two B units only: a short m4 stub beside them, joined
+to the row strap, worth about 0.06 fF a unit as the column move showed.
+
 ## Still open
 
-With the residual -0.4 % the injected measurement reads 0.4 % above the photocharge
-ratio, so the trim settles about 0.4 % low on light. This is inside the 1.50 to 1.70 range but is a
-systematic error that a further layout pass can remove, for instance by a second CSX
-column in the mirrored gap.
+The residual is +0.06 % from the extraction at the typical corner. The share rests on
+fringe capacitance, so it will move with any change to the array, the unit or the
+straps, and the figure should be taken again after each.
 
 Figures: the capacitances are summed from build/extracted/lofic_core.spice after `make
 extract`, the error is (8 x 2.6 fF + CSX to B8) / (5 x 2.6 fF + CSX to B5) / 1.6 - 1.
