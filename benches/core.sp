@@ -16,15 +16,15 @@ iph pd 0 0
 
 .tran 10n 4u
 .control
-save col xcore.csx xcore.csy
+let ratios = vector(16)
 let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  let off_reset = -1
-  let off_held = -1
-  let on_reset = -1
-  let on_held = -1
+
+* A reset drops the saves, so they are set again for every code.
+  save col xcore.csx xcore.csy xcore.xfb.ns1 xcore.xinj.m5 xcore.xinj.m8
+  save @m.xcore.xfb.xng1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   run
   meas tran off_reset find v(col) at=1.35u
   meas tran off_held find v(col) at=2.0u
@@ -32,9 +32,39 @@ while code < 16
   meas tran on_held find v(col) at=4.0u
   let ratio = 1.6*(off_reset - off_held)/(on_reset - on_held)
   echo code_ratio = $&code $&ratio
+  set ratio_now = $&ratio
+
+* NG1 at the feedback-on reset, before the 8 units step
+  let ng1_vds_wave = v(xcore.csy) - v(xcore.xfb.ns1)
+  meas tran ng1_vds find ng1_vds_wave at=3.35u
+  meas tran ng1_vdsat find @m.xcore.xfb.xng1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=3.35u
+  let margin = ng1_vds - ng1_vdsat
+  if code = 0
+    meas tran mid5_dc find v(xcore.xinj.m5) at=1.35u
+    meas tran mid8_dc find v(xcore.xinj.m8) at=1.35u
+    meas tran csx_reset find v(xcore.csx) at=3.35u
+    meas tran csy_reset_code0 find v(xcore.csy) at=3.35u
+    let ng1_margin_code0 = margin
+    print ng1_margin_code0
+  end
+  if code = 15
+    meas tran csy_reset_code15 find v(xcore.csy) at=3.35u
+    let ng1_margin_code15 = margin
+    print ng1_margin_code15
+  end
+  setplot const
+  let ratios[code] = $ratio_now
   destroy all
   let code = code + 1
 end
+
+* CODE STEPS
+* Each step is counted in mean LSBs of the whole trim range.
+let steps = ratios[1,15] - ratios[0,14]
+let mean_lsb = (ratios[15] - ratios[0])/15
+let step_min_lsb = vecmin(steps)/mean_lsb
+let step_max_lsb = vecmax(steps)/mean_lsb
+print mean_lsb step_min_lsb step_max_lsb
 rusage time
 .endc
 .end

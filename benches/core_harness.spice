@@ -3,7 +3,7 @@
 .include lofic_pd.spice
 
 * Decks drive the logic nets *_l (0 or 1, with edges) and the photocurrent iph.
-.param vddv={vdd} vtgl=1.1 vinjv=1.5 code=8
+.param vddv={vdd} vtgl=1.1 vinjv=2.5 code=8
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 

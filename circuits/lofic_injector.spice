@@ -1,20 +1,44 @@
 .subckt lofic_injector CSX INJ5 INJ8 VINJ VSS
 
-* UNIT CAPACITORS
-* 1 um x 1 um, 2.6 fF each. Separate instances, so each unit draws its own mismatch.
-xu1 CSX B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu2 CSX B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu3 CSX B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu4 CSX B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu5 CSX B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu6 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu7 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu8 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu9 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu10 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu11 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu12 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xu13 CSX B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* UNIT PAIRS
+* Each unit is two 1 um x 1 um MIMs (2.6 fF each) in series, which halves the load
+* that the injector puts on CSX. Separate instances, so each capacitor draws its own
+* mismatch. A group's pairs share one midpoint.
+xt1 CSX M5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb1 M5 B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt2 CSX M5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb2 M5 B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt3 CSX M5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb3 M5 B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt4 CSX M5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb4 M5 B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt5 CSX M5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb5 M5 B5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt6 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb6 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt7 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb7 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt8 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb8 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt9 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb9 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt10 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb10 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt11 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb11 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt12 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb12 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xt13 CSX M8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xb13 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* MIDPOINT BIAS
+* A midpoint between two MIMs has no DC path of its own, so each rests on the drain
+* junction of an off PMOS in its group's driver n-well on VINJ. The midpoint sits at
+* VINJ and only steps down from there, so the junction stays reverse biased. The kit's
+* p+ diode would do the same on silicon, but in ngspice it leaves the operating point
+* singular at the midpoint, so the junction is drawn as an off device.
+xk5 M5 VINJ VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.15 as=0.15 pd=1.5 ps=1.5
+xk8 M8 VINJ VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.15 as=0.15 pd=1.5 ps=1.5
 
 * BOTTOM-PLATE DRIVERS
 * Inverters on VINJ, with the PMOS wells on VINJ too. A low INJ holds the bottoms at
@@ -28,5 +52,7 @@ xn8 B8 INJ8 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.
 * PLATE AND WIRE LOADS
 cb5 B5 VSS 0.8f
 cb8 B8 VSS 1.2f
+cm5 M5 VSS 0.3f
+cm8 M8 VSS 0.5f
 cw_csx CSX VSS 1.5f
 .ends lofic_injector
