@@ -11,7 +11,7 @@
 vdd2 vdd2 0 {vddv}
 vddfb vddfb 0 {vddv}
 rfbs vfbs_s vfbs 1k
-vfbs vfbs_s 0 0.45
+vfbs vfbs_s 0 0.1
 rinj vinj_s vinj 1k
 vinj vinj_s 0 {vinjv}
 ibn vdd2 ibn 2u

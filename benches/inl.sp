@@ -15,7 +15,9 @@ vinj8 inj8_l 0 0
 vfben fben_l 0 1
 iph pd 0 pwl(0 0 1u 0 1.002u 3.8n)
 
-.tran 5n 30u
+* The record starts after the reset is released: the PD reset through TG dips CSX
+* while the reset is still on, and the level window would take those samples in.
+.tran 5n 30u 1.05u
 .control
 save col xcore.csx
 run

@@ -59,5 +59,6 @@ meas tran csy_bottom find v(xcore.csy) at=40.8u
 meas tran col_bottom find v(col) at=40.8u
 wrdata csx.dat v(xcore.csx) v(fben)
 wrdata csy.dat v(xcore.csy)
+wrdata col.dat v(col)
 .endc
 .end

@@ -11,11 +11,12 @@ xpm VRST PG VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 
 * VRST = VFBS + Vgs(replica) + 4 uA x R. The resistor's drop holds nearly constant over
 * temperature while the replica's overdrive at its low current density grows with it,
 * so NG1's overdrive at reset changes far less from -40 C to 105 C than with the
-* replica alone. 230 squares of high-resistance poly, about 75 kOhm.
-xrov VRST RG VSS sky130_fd_pr__res_high_po w=0.35 l=80
+* replica alone. 350 squares of high-resistance poly, about 115 kOhm.
+xrov VRST RG VSS sky130_fd_pr__res_high_po w=0.35 l=122
 
 * NG1 REPLICA
-* Twelve NG1 copies at a third of a microampere each, and four source switches.
+* Twelve NG1 copies at a third of a microampere each, and four copies of NG1's source
+* switch.
 xr1 RG RG RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
 xr2 RG RG RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
 xr3 RG RG RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
@@ -28,15 +29,15 @@ xr9 RG RG RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.
 xr10 RG RG RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
 xr11 RG RG RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
 xr12 RG RG RS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
-xs1 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xs2 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xs3 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xs4 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xs1 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xs2 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xs3 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xs4 RS VDD2 VFBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * RESET DECOUPLING
 * A full-range reset draws 70 fC, which moves 0.5 pF by 0.14 V. The resistor and the
-* replica's 25 uS bring it back with a time constant of about 60 ns, well inside a
-* 600 ns reset.
+* replica bring it back with a time constant of about 80 ns, well inside a 600 ns
+* reset.
 xdec VRST VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 cw_vrst VRST VSS 5f
 cw_rg RG VSS 3f
