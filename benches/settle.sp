@@ -7,7 +7,7 @@ settle: SG turn-on, strobes down the range and charge steps, longest NG2
 * opened at 2 us while FD takes 1 fC of its own, and SG closed again at 2.6 us. The
 * feedback then goes off at 3.8 us, and eighteen strobes follow from 4.8 us, 2 us
 * apart and each on for 1.2 us. The eleventh (24.8 us) stays on for 2.2 us and takes a
-* second 2 fC charge step at 26 us, 1.2 us after its edge, near the bottom of the range.
+* second 2 fC charge step at 26 us, 1.2 us after its edge, 0.36 to 0.48 V below reset.
 * Every strobe after it comes 1 us later.
 vrst rst_l 0 pwl(0 1 1u 1 1.002u 0)
 vsg sg_l 0 pwl(0 1 2u 1 2.002u 0 2.6u 0 2.602u 1)

@@ -23,3 +23,18 @@ Figures: inl bench on the schematic at the fixed code 8, no trim. The 7.2 % and 
 corner figures are from the whole sign-off run, attempt 1 from a single run of the bench
 at ss_cold, and the capacitance figures from a short run of the same bench that also
 saved NG1's operating point, not kept.
+
+## Fixed by the constant-overdrive replica
+
+The replica now holds NG1's overdrive at reset near 0.56 to 0.84 V at every corner
+instead of its current (strobe-settling-bottom-of-range.md), and NG2 needs A of only
+about 1.2. With that change the capacitance that the inl bench sees stays at 144 fF over
+the whole 0.5 V at ss_cold, and INL reads 0.024 % at ss_cold and 0.022 to 0.039 % at
+the other five corners and crossings.
+
+The first run of the new design read 8.1 % at ss_cold and 5.1 % at ff_hot with a flat
+capacitance. The cause was the deck, not the circuit: the level window starts from
+the first sample, and the dip of CSX while TG resets the photodiode under reset fell
+inside it. The record now starts at 1.05 us, after the reset is released.
+
+Figures: inl bench on the schematic at code 8, single runs at each corner.
