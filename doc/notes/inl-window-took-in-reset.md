@@ -22,3 +22,8 @@ Figures: inl bench on the schematic at the fixed code 8, no trim. 7.15 % from th
 landed sign-off run before the fix; 0.39 % (ss_cold), 0.13 % (tt) and 0.07 %
 (ff_hot) from `signoff sim signoff/lofic.toml inl --corner ss_cold,tt,ff_hot` with the
 new window on the same netlists.
+
+After the constant-overdrive replica (strobe-settling-bottom-of-range.md) the
+capacitance that the inl bench sees stays near 144 fF over the whole 0.5 V at ss_cold,
+and INL reads 0.02 to 0.04 % at the three corners and the three crossings. The deck
+now also starts its record at 1.05 us, after the reset is released.
