@@ -63,16 +63,4 @@ xin0 FEB0 FE0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 
 
 * BOTTOM-PLATE CLAMP
 xycl CSY FBOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ ties CSY down within a few ns
-
-* WELL AND WIRE LOADS
-* The isolated p-well hangs on CSY. The stack and the three NMOS bypasses fold into
-* four rows, under 40 um2 of well at 0.38 fF/um2. Each bypass n-well adds about 1.5 fF
-* to substrate on its own node.
-cwell CSY VSS 15f
-cw_ngt NGT VSS 1f
-cw_n2 N2 VSS 1.5f
-cw_n1 N1 VSS 1.5f
-cw_n0 N0 VSS 1.5f
-cw_csx CSX VSS 1f
-cw_ns1 NS1 VSS 0.5f
 .ends lofic_feedback

@@ -50,11 +50,4 @@ xp5 B5 INJ5 VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=
 xn5 B5 INJ5 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xp8 B8 INJ8 VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xn8 B8 INJ8 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
-
-* PLATE AND WIRE LOADS
-cb5 B5 VSS 0.8f
-cb8 B8 VSS 1.2f
-cm5 M5 VSS 0.3f
-cm8 M8 VSS 0.5f
-cw_csx CSX VSS 1.5f
 .ends lofic_injector

@@ -22,11 +22,4 @@ xsel SFS SEL COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2
 * LOFIC CAPACITOR
 * 4.32 um square gives 40 fF. Top plate (c0) on the floating node.
 xcs CSX CSY sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-
-* WIRE AND PLATE LOADS
-cw_fd FD VSS 0.8f
-cw_csx CSX VSS 2f
-cw_csy CSY VSS 1.5f    $ metal3 bottom plate and its strap
-cw_sfs SFS VSS 1f      $ isolated well to deep n-well
-cw_col COL VSS 0.3f
 .ends lofic_pixel

@@ -10,7 +10,4 @@ xrl RM IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=1.2 pd=2.6 ps=
 * Same pair, 1:1. It stays saturated down to about 0.35 V on COL.
 xoh COL IBN OM VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=0.6 pd=5.2 ps=2.6
 xol OM IBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.6 as=1.2 pd=2.6 ps=5.2
-
-* WIRE LOADS
-cw_ibn IBN VSS 2f
 .ends lofic_sink
