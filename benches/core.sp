@@ -14,6 +14,14 @@ vfboff fboff_l 0 pwl(0 1 2.1u 1 2.102u 0)
 vfben fben_l 0 pwl(0 0 2.1u 0 2.102u 1)
 iph pd 0 0
 
+* NG1 COPY
+* The extracted core renumbers its devices, so NG1's vdsat is read from a bench copy of
+* the same size held at NG1's own terminal voltages. It must follow lofic_feedback.
+eng1g ng1g 0 xcore.csx 0 1
+eng1d ng1d 0 xcore.csy 0 1
+eng1s ng1s 0 xcore.xfb.ns1 0 1
+xng1copy ng1d ng1g ng1s 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
+
 .tran 10n 4u
 .control
 let ratios = vector(16)
@@ -24,7 +32,7 @@ while code < 16
 
 * A reset drops the saves, so they are set again for every code.
   save col xcore.csx xcore.csy xcore.xfb.ns1 xcore.xinj.m5 xcore.xinj.m8
-  save @m.xcore.xfb.xng1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  save @m.xng1copy.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   run
   meas tran off_reset find v(col) at=1.35u
   meas tran off_held find v(col) at=2.0u
@@ -37,7 +45,7 @@ while code < 16
 * NG1 at the feedback-on reset, before the 8 units step
   let ng1_vds_wave = v(xcore.csy) - v(xcore.xfb.ns1)
   meas tran ng1_vds find ng1_vds_wave at=3.35u
-  meas tran ng1_vdsat find @m.xcore.xfb.xng1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=3.35u
+  meas tran ng1_vdsat find @m.xng1copy.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=3.35u
   let margin = ng1_vds - ng1_vdsat
   if code = 0
     meas tran mid5_dc find v(xcore.xinj.m5) at=1.35u
