@@ -19,7 +19,7 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := $(BUILD)/layout
 
-.PHONY: build deps sim cal check clean layout extract
+.PHONY: build deps sim cal check clean layout extract crossings
 
 build: $(COSIM)
 
@@ -71,6 +71,16 @@ layout:
 
 extract: layout
 	$(SIGNOFF) extract signoff/lofic_core.toml lofic_core
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings the ranges allow, next to ss_cold.
+# The table lands in build/crossings/spec/table.md; doc/crossings.rst records it.
+CROSSING_CORNERS := ss_cold,ss_cold_low,ff_hot_lowv,ff_hot_high
+CROSSING_BENCHES := core settle inl hcg noise cal
+
+crossings: $(COSIM) deps layout
+	$(SIGNOFF) sim crossings/lofic_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--out $(BUILD)/crossings
 
 check: deps
 	$(PYTHON) -m pytest -q tests
