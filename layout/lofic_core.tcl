@@ -16,27 +16,61 @@ set cs_side 4.32
 
 # feedback
 set feedback {
-  sw   n 1   0.5   U
-  ng1  n 0.5 7.14  U
-  ycl  n 1   0.5   D
-  base n 0.5 11.2  U
-  s0   n 0.5 0.63  U
-  s1   n 0.5 1.26  U
-  s2   n 0.5 2.52  U
-  s3   n 0.5 4.0   U
-  p3   p 4   0.5   U
-  p2   p 4   0.5   U
-  p1   p 4   0.5   U
-  p0   p 4   0.5   U
-  hd   p 2   0.5   U
+  sw   n 2    1    U
+  ng1  n 0.42 8.5  U
+  ycl  n 1    0.5  D
+  p3   p 4    0.5  U
+  hd   p 2    0.5  U
+}
+# NG2 stack from CSY up to NGT; the base and cells share their diffusions
+set stack_low {
+  base n 0.42 10.4 U
+  s0_1 n 0.42 0.6  U
+}
+set stack_high {
+  s1_1 n 0.42 0.6  U
+  s1_2 n 0.42 0.6  U
+  s2_1 n 0.42 0.6  U
+  s2_2 n 0.42 0.6  U
+  s2_3 n 0.42 0.6  U
+  s2_4 n 0.42 0.6  U
+  s3_1 n 0.42 0.6  U
+  s3_2 n 0.42 0.6  U
+  s3_3 n 0.42 0.6  U
+  s3_4 n 0.42 0.6  U
+  s3_5 n 0.42 0.6  U
+  s3_6 n 0.42 0.6  U
+  s3_7 n 0.42 0.6  U
+  s3_8 n 0.42 0.6  U
+}
+# NMOS bypasses in the stack's well, from NB up to N2
+set bypass_n {
+  n0   n 2    0.5  U
+  n1   n 2    0.5  U
+  n2   n 2    0.5  U
+}
+# PMOS bypasses, each in its own well, and the gate inverters, in row 1; the
+# number after each device is the gap to the next guard ring
+set bypass_row {
+  p2   p 4    0.5  D 1.5
+  in2  n 0.42 0.5  D 1.5
+  ip2  p 0.42 0.5  D 0.4
+  ip1  p 0.42 0.5  D 1.5
+  in1  n 0.42 0.5  D 1.5
+  p1   p 4    0.5  D 2.7
+  p0   p 4    0.5  D 1.5
+  in0  n 0.42 0.5  D 1.5
+  ip0  p 0.42 0.5  D 1.5
 }
 
 # injector
 set injector {
-  n5   n 0.5 0.5  U
-  p5   p 0.5 0.5  U
-  p8   p 0.5 0.5  U
-  n8   n 0.5 0.5  U
+  n5   n 0.5  0.5  U
+  p5   p 0.5  0.5  U
+  k5   p 0.42 0.5  U
+  k8   p 0.42 0.5  U
+  p8   p 0.5  0.5  U
+  n8   n 0.5  0.5  U
 }
 set unit 1.0
 set unit_gap_x 1.48
@@ -62,7 +96,7 @@ set sink {
 
 # FLOORPLAN
 set row1 0.0
-set row2 10.0
+set row2 13.4
 set island_p 8.6
 set island_space 6.3
 set island_half 3.6
@@ -208,15 +242,42 @@ proc chain {list x0 y} {
   return [expr {$x - 0.34}]
 }
 
-# The whole island is n-well but for a p-well window round its NMOS. Without the
+# Guardless devices in series on one diffusion: each shares its contacted strip
+# with the next. Returns the right edge of the diffusion.
+proc series {list x0 y} {
+  set x $x0
+  set last 0
+  foreach {name kind w l orient} $list {
+    set x [expr {$x + $last / 2.0 + 0.29 + $l / 2.0}]
+    device $name $kind $w $l $orient $x $y 0
+    set last $l
+  }
+  return [expr {$x + $last / 2.0 + 0.29}]
+}
+
+# A row of guarded devices, each followed by its own gap to the next ring.
+proc gaprow {list x0 y} {
+  set x $x0
+  foreach {name kind w l orient gap} $list {
+    set half [expr {$l / 2.0 + 0.96}]
+    set x [expr {$x + $half}]
+    device $name $kind $w $l $orient $x $y
+    set x [expr {$x + $half + $gap}]
+  }
+}
+
+# The whole island is n-well but for p-well windows round its NMOS. Without the
 # fill, all of the island inside the ring is p-well and its junction to the deep
-# n-well hangs on the window's net (20 fF on CSY).
-proc fill_island {x0 x1 wx0 wy0 wx1 wy1} {
+# n-well hangs on the window's net.
+proc fill_island {x0 x1 windows} {
   global row2 island_half
   rect nwell $x0 [expr {$row2 - $island_half}] $x1 [expr {$row2 + $island_half}]
-  box values [um $wx0] [um $wy0] [um $wx1] [um $wy1]
-  erase nwell
-  paint pwell
+  foreach window $windows {
+    lassign $window wx0 wy0 wx1 wy1
+    box values [um $wx0] [um $wy0] [um $wx1] [um $wy1]
+    erase nwell
+    paint pwell
+  }
 }
 
 proc pick {list names} {
@@ -246,43 +307,56 @@ row [pick $pixel {prst sgp}] [expr {$px0 + 5.54}] $row2
 set px1 [expr {[ringx sgp R] + 0.145 + 0.615}]
 box values [um $px0] [um [expr {$row2 - $island_half}]] [um $px1] [um [expr {$row2 + $island_half}]]
 sky130::mvdeep_nwell_draw
-fill_island $px0 $px1 [expr {[devget sf x] - 1.97}] [expr {$row2 - 2.2}] [expr {[devget sf x] + 1.97}] [expr {$row2 + 2.2}]
+fill_island $px0 $px1 [list [list [expr {[devget sf x] - 1.97}] [expr {$row2 - 2.2}] [expr {[devget sf x] + 1.97}] [expr {$row2 + 2.2}]]]
 set fx0 [expr {$px1 + $island_space}]
 
-# ROW 1: SINK, PIXEL SWITCHES, NG1
+# ROW 1: SINK, PIXEL SWITCHES, NG1, BYPASSES
 row $sink 0.0 $row1
 row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
 row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
+gaprow $bypass_row [expr {[ringx ycl R] + 0.145 + $driver_gap + 0.8}] $row1
 
-# NG2 STACK
-# One p-well with its tap between the base and the trim segments: no n-diffusion in a
-# deep n-well may lie 15 um or more from a p-tap, and from there both ends are closer.
-set ng2_x0 [expr {$fx0 + 3.0}]
-set base_x1 [chain [pick $feedback {base}] $ng2_x0 $row2]
-set ng2_tap [expr {$base_x1 + 0.605}]
-set ng2_x1 [chain [pick $feedback {s0 s1 s2 s3}] [expr {$base_x1 + 1.21}] $row2]
-box values [um [expr {$ng2_tap - 0.085}]] [um [expr {[sdmid base] - 0.25}]] [um [expr {$ng2_tap + 0.085}]] [um [expr {[sdmid base] + 0.25}]]
-sky130::mvsubconn_draw
-via mcon $ng2_tap [sdmid base]
+# NG2 WELL
+# The NMOS bypasses sit at the left end of the window with a tap beside them. The
+# stack breaks at N0 round a second tap, so that no n-diffusion of the deep n-well
+# lies 15 um or more from a p-tap.
+set nb_x0 [expr {$fx0 + 3.0}]
+set nb_x1 [series $bypass_n $nb_x0 $row2]
+set tap_a [expr {$nb_x1 + 0.605}]
+set ng2_x0 [expr {$nb_x1 + 1.21}]
+set low_x1 [series $stack_low $ng2_x0 $row2]
+set tap_b [expr {$low_x1 + 0.605}]
+set ng2_x1 [series $stack_high [expr {$low_x1 + 1.21}] $row2]
+# The tap beside the bypasses is as tall as their diffusion, which closes the
+# thick-oxide notch that a short tap would leave between them (hvi.2a).
+foreach {xt half} [list $tap_a [expr {[devget n0 w] / 2.0}] $tap_b 0.25] {
+  box values [um [expr {$xt - 0.085}]] [um [expr {[sdmid base] - $half}]] [um [expr {$xt + 0.085}]] [um [expr {[sdmid base] + $half}]]
+  sky130::mvsubconn_draw
+  via mcon $xt [sdmid base]
+}
 
 # INJECTOR DRIVERS
-# Row 1 after YCL; their well stays 4.5 um clear of the feedback island above.
-row [pick $injector {n5}] [expr {[ringx ycl R] + 0.545}] $row1
-row [pick $injector {p5 p8}] [expr {[ringx n5 R] + 0.145 + $driver_gap}] $row1
+# Row 1 after the bypasses; their well stays 4.5 um clear of the feedback island above.
+row [pick $injector {n5}] [expr {[ringx ip0 R] + 0.145 + $driver_gap}] $row1
+row [pick $injector {p5 k5 k8 p8}] [expr {[ringx n5 R] + 0.145 + $driver_gap}] $row1
 row [pick $injector {n8}] [expr {[ringx p8 R] + 0.145 + $driver_gap}] $row1
 
-# BYPASSES AND HEADER
+# TOP BYPASS AND HEADER
 # They close the feedback island, which grows to the right with them.
-row [pick $feedback {p3 p2 p1 p0 hd}] [expr {$ng2_x1 + 2.3}] $row2
+row [pick $feedback {p3 hd}] [expr {$ng2_x1 + 2.3}] $row2
 set fx1 [expr {[ringx hd R] + 0.145 + 0.615}]
 box values [um $fx0] [um [expr {$row2 - $island_half}]] [um $fx1] [um [expr {$row2 + $island_half}]]
 sky130::mvdeep_nwell_draw
-fill_island $fx0 $fx1 [expr {$ng2_x0 - 1.0}] [expr {$row2 - 1.05}] [expr {$ng2_x1 + 1.0}] [expr {$row2 + 0.95}]
+fill_island $fx0 $fx1 [list \
+  [list [expr {$nb_x0 - 1.0}] [expr {$row2 - 2.0}] [expr {$nb_x1 + 0.9}] [expr {$row2 + 1.8}]] \
+  [list [expr {$nb_x1 + 0.5}] [expr {$row2 - 1.05}] [expr {$ng2_x1 + 1.0}] [expr {$row2 + 1.0}]]]
 
 # MID TRACKS
 # Horizontal m2 between row 1 and row 2. Nets that share a track lie apart in x;
 # each track runs between the outermost of its drops.
-set track [dict create COL 2.5 N2 2.5 SFS 3.2 N1 3.2 FD 3.9 N0 3.9 CSY 4.6 NGT 4.6 CSX 5.3 NB 5.3]
+set track [dict create \
+  COL 2.5 NGT 2.5 SFS 3.2 N2 3.2 FD 3.9 N0 3.9 CSY 4.6 CSX 5.3 VDD2 5.3 \
+  NB 6.0 N1 6.7 FEB0 7.4 FEB1 8.1 FEB2 8.8]
 set drops [dict create]
 proc t {net} {global track; return [dict get $track $net]}
 proc drop {net x y0} {
@@ -339,33 +413,83 @@ foreach {name port} {prst RSTB sgp SGB} {label_stub $name $port 1}
 jumper sw ng1
 jumper ng1 ycl
 ringtie ycl R
-vwire m1 [sdx sw L] [sdmid sw] [expr {[sdmid sw] - 1.0}]
-tag VFBS m1 [sdx sw L] [expr {[sdmid sw] - 0.9}]
+vwire m1 [sdx sw L] [sdmid sw] [expr {[sdmid sw] - 1.4}]
+tag VFBS m1 [sdx sw L] [expr {[sdmid sw] - 1.3}]
 label_stub sw FBEN 1
 label_stub ycl FBOFF -1
 drop CSX [devget ng1 x] [gy ng1]
 drop CSY [sdx ycl L] [sdmid ycl]
 
-# stack: base and well tap at CSY, then the chain nodes to the bypass switches
+# stack, taps and NMOS bypasses down to the mid tracks
+drop CSY $tap_a [sdmid base]
+drop CSY $tap_b [sdmid base]
 drop CSY [sdx base L] [sdmid base]
-drop CSY $ng2_tap [sdmid base]
 drop NB [sdx base R] [sdmid base]
-drop NB [sdx s0 L] [sdmid s0]
-foreach {left right net} {s0 s1 N0 s1 s2 N1 s2 s3 N2 p3 p2 N2 p2 p1 N1 p1 p0 N0} {
-  drop $net [jumper $left $right] [sdmid $left]
+drop N0 [sdx s0_1 R] [sdmid base]
+drop N0 [sdx s1_1 L] [sdmid base]
+drop N1 [sdx s1_2 R] [sdmid base]
+drop N2 [sdx s2_4 R] [sdmid base]
+drop NB [sdx n0 L] [sdmid n0]
+drop N0 [sdx n0 R] [sdmid n0]
+drop N1 [sdx n1 R] [sdmid n0]
+drop N2 [sdx n2 R] [sdmid n0]
+
+# NG2 gates joined through their pads, then down to NGT beside the stack
+set xg [expr {$ng2_x1 + 0.6}]
+hwire m1 [gy base] [devget base x] $xg 0.23
+drop NGT $xg [gy base]
+# the top cell's drain joins the gate line in place of a drop of its own
+rect m1 [expr {[devget s3_8 x] + 0.2}] [lindex [sdy s3_8] 1] [expr {[sdx s3_8 R] + 0.115}] [gy s3_8]
+
+# Bypass gates climb to m3 over the well and come down to their mid tracks
+foreach {name net} {n0 FEB0 n1 FEB1 n2 FEB2} {
+  set x [devget $name x]
+  set y [expr {[gy $name] + 0.55}]
+  vwire m1 $x [gy $name] $y
+  via via1 $x $y
+  via via2 $x $y
+  vwire m3 $x [t $net] $y 0.3
+  via via2 $x [t $net]
+  dict lappend drops $net $x
 }
-drop NB [sdx p0 R] [sdmid p0]
-drop NGT [sdx s3 R] [sdmid s3]
+
+# top bypass and header
 drop NGT [sdx p3 L] [sdmid p3]
+drop N2 [sdx p3 R] [sdmid p3]
 drop NGT [sdx hd L] [sdmid hd]
 vwire m1 [sdx hd R] [sdmid hd] [expr {[sdmid hd] - 1.5}]
 tag VDDFB m1 [sdx hd R] [expr {[sdmid hd] - 1.4}]
+foreach {name port} {p3 FE3 hd FBENB} {label_stub $name $port 1}
 
-# NG2 gates joined through their pads, then down to NGT beside the stack
-set xg [expr {$ng2_x1 + 1.2}]
-hwire m1 [gy base] [devget base x] $xg 0.23
-drop NGT $xg [gy base]
-foreach {name port} {p3 FE3 p2 FE2 p1 FE1 p0 FE0 hd FBENB} {label_stub $name $port 1}
+# BYPASS ROW
+# Each PMOS well ties to its upper terminal on the left strip, each inverter's
+# supply strip to its own ring.
+foreach {name upper lower} {p2 N2 N1 p1 N1 N0 p0 N0 NB} {
+  ringtie $name L
+  drop $upper [sdx $name L] [sdmid $name]
+  drop $lower [sdx $name R] [sdmid $name]
+}
+set yfe [expr {$row1 - 4.0}]
+foreach {n p side net fe group} {in2 ip2 R FEB2 FE2 {p2 in2 ip2} in1 ip1 L FEB1 FE1 {ip1 in1 p1} in0 ip0 R FEB0 FE0 {p0 in0 ip0}} {
+  if {$side eq "R"} {set x [jumper $n $p]} else {set x [jumper $p $n]}
+  drop $net $x [sdmid $n]
+  set other [expr {$side eq "R" ? "L" : "R"}]
+  ringtie $n $other
+  vwire m1 [ringx $n $other] [sdmid $n] [expr {$row1 - 3.3}]
+  via via1 [ringx $n $other] [expr {$row1 - 3.3}]
+  ringtie $p $side
+  drop VDD2 [sdx $p $side] [sdmid $p]
+  foreach name $group {vwire m1 [devget $name x] [gy $name] $yfe}
+  hwire m1 $yfe [devget [lindex $group 0] x] [devget [lindex $group 2] x] 0.26
+  tag $fe m1 [devget [lindex $group 1] x] $yfe
+}
+
+# VDD2 for the inverters comes down from the feedback island's ring
+set xr [expr {[devget ip1 x] - 1.2}]
+via mcon $xr [expr {$row2 - $island_half}]
+vwire m1 $xr [t VDD2] [expr {$row2 - $island_half}]
+via via1 $xr [t VDD2]
+dict lappend drops VDD2 $xr
 
 # CSX STACK
 # CSX leaves the mid track between the islands and climbs to m4.
@@ -425,12 +549,23 @@ via mcon [ringx rl L] [ringy rl B]
 tag VSS m1 [ringx rl L] [ringy rl B]
 
 # INJECTOR DRIVERS
+# The midpoint devices sit between the drivers: source, gate and well on VINJ,
+# drain on the group's midpoint.
 set b5 [jumper n5 p5]
-set vinj [jumper p5 p8]
+set vinj5 [jumper p5 k5]
+set vinj8 [jumper k8 p8]
 set b8 [jumper p8 n8]
-via mcon [ringx p5 R] [sdmid p5]
-vwire m1 $vinj [sdmid p5] [expr {[sdmid p5] - 1.0}]
-tag VINJ m1 $vinj [expr {[sdmid p5] - 0.9}]
+foreach {name side} {p5 R k5 L k8 R p8 L} {via mcon [ringx $name $side] [sdmid $name]}
+vwire m1 $vinj5 [sdmid p5] [expr {[sdmid p5] - 1.0}]
+tag VINJ m1 $vinj5 [expr {[sdmid p5] - 0.9}]
+set yk [expr {[gy k5] + 0.6}]
+set xk [expr {([ringx k5 R] + [ringx k8 L]) / 2.0}]
+foreach name {k5 k8} {vwire m1 [devget $name x] [gy $name] $yk}
+hwire m1 $yk [devget k5 x] [devget k8 x] 0.26
+via via1 $xk $yk
+vwire m2 $xk [sdmid k5] $yk 0.32
+foreach x [list $vinj5 $vinj8] {via via1 $x [sdmid k5]}
+hwire m2 [sdmid k5] $vinj5 $vinj8
 foreach {a b port} {n5 p5 INJ5 p8 n8 INJ8} {
   set yl [expr {[gy $b] + 0.6}]
   vwire m1 [devget $a x] [gy $a] $yl
@@ -440,87 +575,107 @@ foreach {a b port} {n5 p5 INJ5 p8 n8 INJ8} {
 }
 
 # INJECTOR ARRAY
-# Units on a fixed pitch with their own m3 plates; each plate has a tab below it
-# for the via2 to its group's m2 line (B5 upper, B8 lower). The dummies are shorted
-# to VSS through a via3 on the tab. Dummies at CSX would couple to the plates
-# beside them, and the 8-unit group has 2.5 times the dummy neighbours of the 5-unit
-# group, which would skew the 8:5 charge ratio.
-set ax [expr {$fx1 + $array_space}]
+# Each unit is a column pair: the upper MIM from CSX to the midpoint, the lower from
+# the midpoint to the bottom line. Each plate has a tab below it for the via2 to its
+# m2 line: B5 and B8 under the lower MIMs, M5 and M8 under the upper ones. The
+# upper tab also carries a via3 to an m4 link down onto the lower MIM's top plate.
+# The dummies are shorted to VSS through a via3 on the tab; dummies at CSX would
+# couple mostly to the 8-unit group, which has most dummy neighbours.
+set row1_x1 [expr {[ringx n8 R] + 0.145}]
+set ax [expr {max($fx1 + $array_space, $row1_x1 + 4.7)}]
 set ay [expr {$row1 - 2.0}]
 set pitch_x [expr {$unit + $unit_gap_x}]
-set pitch_y [expr {$unit + $unit_gap_y}]
+set pitch_y [expr {2 * ($unit + $unit_gap_y)}]
 set ncol [llength [lindex $pattern 0]]
 set nrow [llength $pattern]
 set xl5 [expr {$ax - 1.6}]
 set xl8 [expr {$ax - 2.3}]
+set xm5 [expr {$ax - 3.0}]
+set xm8 [expr {$ax - 3.7}]
 proc cell_x {i} {global ax pitch_x; return [expr {$ax + $i * $pitch_x}]}
 proc cell_y {j} {global ay pitch_y; return [expr {$ay + $j * $pitch_y}]}
+proc upper_y {j} {global unit unit_gap_y; return [expr {[cell_y $j] + $unit + $unit_gap_y}]}
+proc plate {x y} {
+  global unit
+  rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
+  rect m3 [expr {$x - 0.14}] [expr {$y - 1.03}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
+  rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
+  rect m4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $unit - 0.1}] [expr {$y + $unit - 0.1}]
+}
+set top5 {}
+set top8 {}
+set topm5 {}
+set topm8 {}
 for {set j 0} {$j < $nrow} {incr j} {
   set kinds [lindex $pattern [expr {$nrow - 1 - $j}]]
-  set y [cell_y $j]
-  set line5 [expr {$y - 0.29}]
-  set line8 [expr {$y - 0.81}]
-  set end5 {}
-  set end8 {}
+  set yb [cell_y $j]
+  set yt [upper_y $j]
+  set ends [dict create]
   set first {}
   set last {}
   for {set i 0} {$i < $ncol} {incr i} {
     set kind [lindex $kinds $i]
     set x [cell_x $i]
     set xc [expr {$x + $unit / 2.0}]
-    rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
-    rect m3 [expr {$x - 0.14}] [expr {$y - 1.03}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
-    rect m4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $unit - 0.1}] [expr {$y + $unit - 0.1}]
+    plate $x $yb
+    plate $x $yt
     switch $kind {
-      A {via via2 $xc $line5; set end5 [expr {$xc + 0.19}]}
-      B {via via2 $xc $line8; set end8 [expr {$xc + 0.19}]}
+      A - B {
+        set group [expr {$kind eq "A" ? 5 : 8}]
+        set drop [expr {$kind eq "A" ? 0.29 : 0.81}]
+        via via2 $xc [expr {$yb - $drop}]
+        via via2 [expr {$xc + 0.3}] [expr {$yt - $drop}]
+        via via3 [expr {$xc - 0.3}] [expr {$yt - 0.6}]
+        vwire m4 [expr {$xc - 0.3}] [expr {$yb + 0.5}] [expr {$yt - 0.6}] 0.38
+        dict set ends B$group [expr {$xc + 0.19}]
+        dict set ends M$group [expr {$xc + 0.49}]
+        if {$first eq ""} {set first $x}
+        set last [expr {$x + $unit}]
+      }
       D {
-        via via3 $xc [expr {$y - 0.6}]
-        vwire m4 $xc [expr {$y - 0.6}] [expr {$y + 0.5}] 0.38
+        foreach y [list $yb $yt] {
+          via via3 $xc [expr {$y - 0.6}]
+          vwire m4 $xc [expr {$y - 0.6}] [expr {$y + 0.5}] 0.38
+        }
       }
     }
-    if {$kind ne "D"} {
-      if {$first eq ""} {set first $x}
-      set last [expr {$x + $unit}]
-    }
   }
 
-  # CSX strap over this row's active units only
-  if {$first ne ""} {hwire m4 [expr {$y + 0.6}] [expr {$first - $strap_reach}] [expr {$last + $strap_reach}] 0.6}
-  # CSX stub beside the end B units of rows 1 and 3, which brings the 8-unit group's
-  # share of the CSX wiring up to 8:5
-  if {$first ne "" && $first == [cell_x 1]} {
-    vwire m4 [expr {[cell_x 1] - $unit_gap_x / 2.0}] [expr {$y - 1.03}] [expr {$y + $unit + 0.14}] 0.5
-  }
+  # CSX strap over this row's active upper plates only
+  if {$first ne ""} {hwire m4 [expr {$yt + 0.6}] [expr {$first - $strap_reach}] [expr {$last + $strap_reach}] 0.6}
 
   # Each line stops at its last unit, so that it passes under as few dummy tabs as it must.
-  foreach line [list $line5 $line8] xl [list $xl5 $xl8] end [list $end5 $end8] {
-    if {$end ne ""} {
-      hwire m2 $line $xl $end 0.38
-      via via1 $xl $line
+  foreach {net y xl} [list B5 [expr {$yb - 0.29}] $xl5 B8 [expr {$yb - 0.81}] $xl8 \
+      M5 [expr {$yt - 0.29}] $xm5 M8 [expr {$yt - 0.81}] $xm8] {
+    if {[dict exists $ends $net]} {
+      hwire m2 $y $xl [dict get $ends $net] 0.38
+      via via1 $xl $y
+      set top[string tolower [string map {B ""} $net]] $y
     }
   }
 }
 
 # dummy ring on m4: bottom row whole, top row in two halves either side of the CSX exit
 set gap_x [expr {[cell_x $csx_column] + $unit + $unit_gap_x / 2.0}]
-set ytop [expr {[cell_y [expr {$nrow - 1}]] + 0.5}]
+set ytop [expr {[upper_y [expr {$nrow - 1}]] + 0.5}]
 set ybot [expr {[cell_y 0] + 0.5}]
 set xleft [expr {[cell_x 0] + 0.5}]
 set xright [expr {[cell_x [expr {$ncol - 1}]] + 0.5}]
-hwire m4 $ybot $xleft $xright 0.8
-hwire m4 $ytop $xleft [expr {$gap_x - 0.8}] 0.8
-hwire m4 $ytop [expr {$gap_x + 0.8}] $xright 0.8
+foreach y [list $ybot [expr {[upper_y 0] + 0.5}]] {hwire m4 $y $xleft $xright 0.8}
+foreach y [list [expr {[cell_y [expr {$nrow - 1}]] + 0.5}] $ytop] {
+  hwire m4 $y $xleft [expr {$gap_x - 0.8}] 0.8
+  hwire m4 $y [expr {$gap_x + 0.8}] $xright 0.8
+}
 vwire m4 $xleft $ybot $ytop 0.8
 vwire m4 $xright $ybot $ytop 0.8
 for {set j 1} {$j < $nrow - 1} {incr j} {
   set kinds [lindex $pattern [expr {$nrow - 1 - $j}]]
-  set y [expr {[cell_y $j] + 0.5}]
   for {set i 1} {$i < $ncol - 1} {incr i} {
     if {[lindex $kinds $i] eq "D"} {
       set xd [expr {[cell_x $i] + 0.5}]
-      hwire m4 $y [expr {$xd < $gap_x ? $xleft : $xd}] [expr {$xd < $gap_x ? $xd : $xright}] 0.8
+      foreach y [list [expr {[cell_y $j] + 0.5}] [expr {[upper_y $j] + 0.5}]] {
+        hwire m4 $y [expr {$xd < $gap_x ? $xleft : $xd}] [expr {$xd < $gap_x ? $xd : $xright}] 0.8
+      }
     }
   }
 }
@@ -536,15 +691,17 @@ hwire m2 $yvss [ringx rl L] $xvss
 
 # CSX: one m4 column between two array columns joins the straps and leaves through
 # the dummy ring at the top, then runs over the feedback island to the stack at xs.
-set yexit [expr {[cell_y [expr {$nrow - 1}]] + 2.0}]
-vwire m4 $gap_x [expr {[cell_y 1] + 0.3}] $yexit 0.5
+set yexit [expr {[upper_y [expr {$nrow - 1}]] + 2.0}]
+vwire m4 $gap_x [expr {[upper_y 1] + 0.3}] $yexit 0.5
 hwire m4 $yexit $xs $gap_x 0.5
 vwire m4 $xs [t CSX] $yexit 0.38
-set top5 [expr {[cell_y [expr {$nrow - 2}]] - 0.29}]
-set top8 [expr {[cell_y [expr {$nrow - 2}]] - 0.81}]
 
-# driver outputs under the VSS line to the array's collecting lines
-foreach {x0 y0 xl top} [list $b5 [expr {$yvss - 0.7}] $xl5 $top5 $b8 [expr {$yvss - 1.4}] $xl8 $top8] {
+# driver outputs and midpoints under the VSS line to the array's collecting lines
+foreach {x0 y0 xl top} [list \
+    $b5 [expr {$yvss - 0.7}] $xl5 $top5 \
+    $b8 [expr {$yvss - 1.4}] $xl8 $top8 \
+    [sdx k5 R] [expr {$yvss - 2.1}] $xm5 $topm5 \
+    [sdx k8 L] [expr {$yvss - 2.8}] $xm8 $topm8] {
   vwire m1 $x0 [sdmid n5] $y0
   via via1 $x0 $y0
   hwire m2 $y0 $x0 $xl
@@ -553,6 +710,7 @@ foreach {x0 y0 xl top} [list $b5 [expr {$yvss - 0.7}] $xl5 $top5 $b8 [expr {$yvs
 }
 
 # OUTPUT
+foreach name [dict keys $devices] {puts "DEVICE $name [devget $name x] [devget $name y]"}
 select top cell
 save lofic_core
 gds write lofic_core.gds
