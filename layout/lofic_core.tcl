@@ -74,15 +74,18 @@ set injector {
 }
 set unit 1.0
 set unit_gap_x 1.48
-set unit_gap_y 2.37
+set unit_gap_y 2.04
+set tab 0.7
 set strap_reach 1.08
 set csx_column 1
-# A is the 5-unit group, B the 8-unit group, D a shorted dummy; the outer ring is all dummies.
+# A is the 5-unit group, B the 8-unit group, D a shorted dummy; the outer ring is all
+# dummies. One group a row keeps the two midpoint nets apart: B's rows sit above and
+# below A's, one column apart, so both centroids fall on the middle unit.
 set pattern {
   {D D D D D D D}
-  {D B A B A B D}
-  {D D B A B D D}
-  {D B A B A B D}
+  {D B B B B D D}
+  {D A A A A A D}
+  {D D B B B B D}
   {D D D D D D D}
 }
 
@@ -577,12 +580,11 @@ foreach {a b port} {n5 p5 INJ5 p8 n8 INJ8} {
 # INJECTOR ARRAY
 # Each unit is a column pair: the upper MIM from CSX to the midpoint, the lower from
 # the midpoint to the bottom line. Each plate has a tab below it for the via2 to its
-# m2 line: B5 and B8 under the lower MIMs, M5 and M8 under the upper ones. The
-# upper tab also carries a via3 to an m4 link down onto the lower MIM's top plate.
-# The dummies are shorted to VSS through a via3 on the tab; dummies at CSX would
-# couple mostly to the 8-unit group, which has most dummy neighbours.
+# row's m2 line: the bottom line under the lower MIMs, the midpoint line under the
+# upper ones. The upper tab also carries a via3 to an m4 link down onto the lower
+# MIM's top plate. The dummies are shorted to VSS through a via3 on the tab.
 set row1_x1 [expr {[ringx n8 R] + 0.145}]
-set ax [expr {max($fx1 + $array_space, $row1_x1 + 4.7)}]
+set ax [expr {max($fx1 + $array_space, $row1_x1 + 6.0)}]
 set ay [expr {$row1 - 2.0}]
 set pitch_x [expr {$unit + $unit_gap_x}]
 set pitch_y [expr {2 * ($unit + $unit_gap_y)}]
@@ -590,15 +592,15 @@ set ncol [llength [lindex $pattern 0]]
 set nrow [llength $pattern]
 set xl5 [expr {$ax - 1.6}]
 set xl8 [expr {$ax - 2.3}]
-set xm5 [expr {$ax - 3.0}]
-set xm8 [expr {$ax - 3.7}]
+set xm5 [expr {$ax - 3.2}]
+set xm8 [expr {$ax - 4.6}]
 proc cell_x {i} {global ax pitch_x; return [expr {$ax + $i * $pitch_x}]}
 proc cell_y {j} {global ay pitch_y; return [expr {$ay + $j * $pitch_y}]}
 proc upper_y {j} {global unit unit_gap_y; return [expr {[cell_y $j] + $unit + $unit_gap_y}]}
 proc plate {x y} {
-  global unit
+  global unit tab
   rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
-  rect m3 [expr {$x - 0.14}] [expr {$y - 1.03}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
+  rect m3 [expr {$x - 0.14}] [expr {$y - $tab}] [expr {$x + $unit + 0.14}] [expr {$y + $unit + 0.14}]
   rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
   rect m4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $unit - 0.1}] [expr {$y + $unit - 0.1}]
 }
@@ -610,7 +612,9 @@ for {set j 0} {$j < $nrow} {incr j} {
   set kinds [lindex $pattern [expr {$nrow - 1 - $j}]]
   set yb [cell_y $j]
   set yt [upper_y $j]
-  set ends [dict create]
+  set line_b [expr {$yb - 0.45}]
+  set line_m [expr {$yt - 0.45}]
+  set group {}
   set first {}
   set last {}
   for {set i 0} {$i < $ncol} {incr i} {
@@ -619,40 +623,35 @@ for {set j 0} {$j < $nrow} {incr j} {
     set xc [expr {$x + $unit / 2.0}]
     plate $x $yb
     plate $x $yt
-    switch $kind {
-      A - B {
-        set group [expr {$kind eq "A" ? 5 : 8}]
-        set drop [expr {$kind eq "A" ? 0.29 : 0.81}]
-        via via2 $xc [expr {$yb - $drop}]
-        via via2 [expr {$xc + 0.3}] [expr {$yt - $drop}]
-        via via3 [expr {$xc - 0.3}] [expr {$yt - 0.6}]
-        vwire m4 [expr {$xc - 0.3}] [expr {$yb + 0.5}] [expr {$yt - 0.6}] 0.38
-        dict set ends B$group [expr {$xc + 0.19}]
-        dict set ends M$group [expr {$xc + 0.49}]
-        if {$first eq ""} {set first $x}
-        set last [expr {$x + $unit}]
+    if {$kind eq "D"} {
+      foreach y [list $yb $yt] {
+        via via3 $xc [expr {$y - 0.45}]
+        vwire m4 $xc [expr {$y - 0.45}] [expr {$y + 0.5}] 0.38
       }
-      D {
-        foreach y [list $yb $yt] {
-          via via3 $xc [expr {$y - 0.6}]
-          vwire m4 $xc [expr {$y - 0.6}] [expr {$y + 0.5}] 0.38
-        }
-      }
+      continue
     }
+    set group [expr {$kind eq "A" ? 5 : 8}]
+    via via2 $xc $line_b
+    via via2 [expr {$xc + 0.3}] $line_m
+    via via3 [expr {$xc - 0.3}] $line_m
+    vwire m4 [expr {$xc - 0.3}] [expr {$yb + 0.5}] $line_m 0.38
+    if {$first eq ""} {set first $x}
+    set last [expr {$x + $unit}]
   }
+  if {$group eq ""} continue
 
-  # CSX strap over this row's active upper plates only
-  if {$first ne ""} {hwire m4 [expr {$yt + 0.6}] [expr {$first - $strap_reach}] [expr {$last + $strap_reach}] 0.6}
+  # CSX strap over the row's upper plates
+  hwire m4 [expr {$yt + 0.6}] [expr {$first - $strap_reach}] [expr {$last + $strap_reach}] 0.6
 
-  # Each line stops at its last unit, so that it passes under as few dummy tabs as it must.
-  foreach {net y xl} [list B5 [expr {$yb - 0.29}] $xl5 B8 [expr {$yb - 0.81}] $xl8 \
-      M5 [expr {$yt - 0.29}] $xm5 M8 [expr {$yt - 0.81}] $xm8] {
-    if {[dict exists $ends $net]} {
-      hwire m2 $y $xl [dict get $ends $net] 0.38
-      via via1 $xl $y
-      set top[string tolower [string map {B ""} $net]] $y
-    }
-  }
+  # Both lines stop at the row's last unit.
+  set xb [set xl$group]
+  set xm [set xm$group]
+  hwire m2 $line_b $xb [expr {$last - $unit / 2.0 + 0.19}] 0.38
+  via via1 $xb $line_b
+  hwire m2 $line_m $xm [expr {$last - $unit / 2.0 + 0.49}] 0.38
+  via via1 $xm $line_m
+  set top$group $line_b
+  set topm$group $line_m
 }
 
 # dummy ring on m4: bottom row whole, top row in two halves either side of the CSX exit
@@ -701,7 +700,7 @@ foreach {x0 y0 xl top} [list \
     $b5 [expr {$yvss - 0.7}] $xl5 $top5 \
     $b8 [expr {$yvss - 1.4}] $xl8 $top8 \
     [sdx k5 R] [expr {$yvss - 2.1}] $xm5 $topm5 \
-    [sdx k8 L] [expr {$yvss - 2.8}] $xm8 $topm8] {
+    [sdx k8 L] [expr {$yvss - 3.5}] $xm8 $topm8] {
   vwire m1 $x0 [sdmid n5] $y0
   via via1 $x0 $y0
   hwire m2 $y0 $x0 $xl
