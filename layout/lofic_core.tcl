@@ -76,6 +76,7 @@ set unit 1.0
 set unit_gap_x 1.48
 set unit_gap_y 2.04
 set tab 0.7
+set m8_stub 8.0
 set strap_reach 1.08
 set csx_column 1
 # A is the 5-unit group, B the 8-unit group, D a shorted dummy; the outer ring is all
@@ -301,10 +302,17 @@ cd $out
 foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
 load lofic_core
 
+# INJECTOR DRIVERS
+# At the left end of row 1, beside the array; their well stays clear of the pixel island.
+row [pick $injector {n5}] 0.0 $row1
+row [pick $injector {p5 k5 k8 p8}] [expr {[ringx n5 R] + 0.145 + $driver_gap}] $row1
+row [pick $injector {n8}] [expr {[ringx p8 R] + 0.145 + $driver_gap}] $row1
+set shift [expr {[ringx n8 R] + 0.145 + 0.4}]
+
 # PIXEL ISLAND
 # Each deep n-well island is sized from its devices; the ring tap keeps 0.4 um clear.
 # The PMOS wells join the island's ring well, as separate HV wells need 2 um between them.
-set px0 $island_p
+set px0 [expr {$shift + $island_p}]
 device sf n 1 0.5 D [expr {$px0 + 3.0}] $row2
 row [pick $pixel {prst sgp}] [expr {$px0 + 5.54}] $row2
 set px1 [expr {[ringx sgp R] + 0.145 + 0.615}]
@@ -314,7 +322,7 @@ fill_island $px0 $px1 [list [list [expr {[devget sf x] - 1.97}] [expr {$row2 - 2
 set fx0 [expr {$px1 + $island_space}]
 
 # ROW 1: SINK, PIXEL SWITCHES, NG1, BYPASSES
-row $sink 0.0 $row1
+row $sink $shift $row1
 row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
 row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
 gaprow $bypass_row [expr {[ringx ycl R] + 0.145 + $driver_gap + 0.8}] $row1
@@ -337,12 +345,6 @@ foreach {xt half} [list $tap_a [expr {[devget n0 w] / 2.0}] $tap_b 0.25] {
   sky130::mvsubconn_draw
   via mcon $xt [sdmid base]
 }
-
-# INJECTOR DRIVERS
-# Row 1 after the bypasses; their well stays 4.5 um clear of the feedback island above.
-row [pick $injector {n5}] [expr {[ringx ip0 R] + 0.145 + $driver_gap}] $row1
-row [pick $injector {p5 k5 k8 p8}] [expr {[ringx n5 R] + 0.145 + $driver_gap}] $row1
-row [pick $injector {n8}] [expr {[ringx p8 R] + 0.145 + $driver_gap}] $row1
 
 # TOP BYPASS AND HEADER
 # They close the feedback island, which grows to the right with them.
@@ -544,9 +546,13 @@ via via1 $xd $yv
 set yvss [expr {$row1 - 3.3}]
 ringtie n5 L
 ringtie n8 R
-foreach {name side} {rl L ol R ycl R n5 L n8 R} {
-  vwire m1 [ringx $name $side] [sdmid $name] $yvss
-  via via1 [ringx $name $side] $yvss
+set vss_x {}
+foreach {name side} {rl L ol R ycl R n5 L n8 R in2 L in1 R in0 L} {
+  if {![string match in* $name]} {
+    vwire m1 [ringx $name $side] [sdmid $name] $yvss
+    via via1 [ringx $name $side] $yvss
+  }
+  lappend vss_x [ringx $name $side]
 }
 via mcon [ringx rl L] [ringy rl B]
 tag VSS m1 [ringx rl L] [ringy rl B]
@@ -583,18 +589,19 @@ foreach {a b port} {n5 p5 INJ5 p8 n8 INJ8} {
 # row's m2 line: the bottom line under the lower MIMs, the midpoint line under the
 # upper ones. The upper tab also carries a via3 to an m4 link down onto the lower
 # MIM's top plate. The dummies are shorted to VSS through a via3 on the tab.
-set row1_x1 [expr {[ringx n8 R] + 0.145}]
-set ax [expr {max($fx1 + $array_space, $row1_x1 + 6.0)}]
+# The array lies left of the drivers, column 0 on its right; the collecting lines
+# run between the two.
+set ax [expr {[ringx n5 L] - 0.145 - 6.0 - $unit}]
 set ay [expr {$row1 - 2.0}]
 set pitch_x [expr {$unit + $unit_gap_x}]
 set pitch_y [expr {2 * ($unit + $unit_gap_y)}]
 set ncol [llength [lindex $pattern 0]]
 set nrow [llength $pattern]
-set xl5 [expr {$ax - 1.6}]
-set xl8 [expr {$ax - 2.3}]
-set xm5 [expr {$ax - 3.2}]
-set xm8 [expr {$ax - 4.6}]
-proc cell_x {i} {global ax pitch_x; return [expr {$ax + $i * $pitch_x}]}
+set xl5 [expr {$ax + $unit + 1.6}]
+set xm5 [expr {$ax + $unit + 2.3}]
+set xl8 [expr {$ax + $unit + 3.2}]
+set xm8 [expr {$ax + $unit + 3.9}]
+proc cell_x {i} {global ax pitch_x; return [expr {$ax - $i * $pitch_x}]}
 proc cell_y {j} {global ay pitch_y; return [expr {$ay + $j * $pitch_y}]}
 proc upper_y {j} {global unit unit_gap_y; return [expr {[cell_y $j] + $unit + $unit_gap_y}]}
 proc plate {x y} {
@@ -635,31 +642,31 @@ for {set j 0} {$j < $nrow} {incr j} {
     via via2 [expr {$xc + 0.3}] $line_m
     via via3 [expr {$xc - 0.3}] $line_m
     vwire m4 [expr {$xc - 0.3}] [expr {$yb + 0.5}] $line_m 0.38
-    if {$first eq ""} {set first $x}
-    set last [expr {$x + $unit}]
+    if {$first eq "" || $x < $first} {set first $x}
+    if {$last eq "" || $x + $unit > $last} {set last [expr {$x + $unit}]}
   }
   if {$group eq ""} continue
 
   # CSX strap over the row's upper plates
   hwire m4 [expr {$yt + 0.6}] [expr {$first - $strap_reach}] [expr {$last + $strap_reach}] 0.6
 
-  # Both lines stop at the row's last unit.
+  # Both lines stop at the row's farthest unit.
   set xb [set xl$group]
   set xm [set xm$group]
-  hwire m2 $line_b $xb [expr {$last - $unit / 2.0 + 0.19}] 0.38
+  hwire m2 $line_b $xb [expr {$first + $unit / 2.0}] 0.38
   via via1 $xb $line_b
-  hwire m2 $line_m $xm [expr {$last - $unit / 2.0 + 0.49}] 0.38
+  hwire m2 $line_m $xm [expr {$first + $unit / 2.0 + 0.3}] 0.38
   via via1 $xm $line_m
   set top$group $line_b
   set topm$group $line_m
 }
 
 # dummy ring on m4: bottom row whole, top row in two halves either side of the CSX exit
-set gap_x [expr {[cell_x $csx_column] + $unit + $unit_gap_x / 2.0}]
+set gap_x [expr {min([cell_x $csx_column], [cell_x [expr {$csx_column + 1}]]) + $unit + $unit_gap_x / 2.0}]
 set ytop [expr {[upper_y [expr {$nrow - 1}]] + 0.5}]
 set ybot [expr {[cell_y 0] + 0.5}]
-set xleft [expr {[cell_x 0] + 0.5}]
-set xright [expr {[cell_x [expr {$ncol - 1}]] + 0.5}]
+set xleft [expr {[cell_x [expr {$ncol - 1}]] + 0.5}]
+set xright [expr {[cell_x 0] + 0.5}]
 foreach y [list $ybot [expr {[upper_y 0] + 0.5}]] {hwire m4 $y $xleft $xright 0.8}
 foreach y [list [expr {[cell_y [expr {$nrow - 1}]] + 0.5}] $ytop] {
   hwire m4 $y $xleft [expr {$gap_x - 0.8}] 0.8
@@ -680,26 +687,27 @@ for {set j 1} {$j < $nrow - 1} {incr j} {
 }
 
 # dummies to the VSS line under row 1, outside the 1.34 um that m3 keeps from a MIM
-set xvss [expr {$ax - 1.95}]
+set xvss [expr {$ax + $unit + 1.95}]
 via via2 $xvss $yvss
 via via3 $xvss $yvss
 square m3 $xvss $yvss 0.5
-hwire m4 [expr {$yvss - 0.2}] $xvss $xleft 0.5
-vwire m4 $xleft [expr {$yvss - 0.2}] $ybot 0.8
-hwire m2 $yvss [ringx rl L] $xvss
+hwire m4 [expr {$yvss - 0.2}] $xvss $xright 0.5
+vwire m4 $xright [expr {$yvss - 0.2}] $ybot 0.8
+hwire m2 $yvss $xvss [tcl::mathfunc::max {*}$vss_x]
 
 # CSX: one m4 column between two array columns joins the straps and leaves through
-# the dummy ring at the top, then runs over the feedback island to the stack at xs.
+# the dummy ring at the top, then drops onto the top plate of CS.
 set yexit [expr {[upper_y [expr {$nrow - 1}]] + 2.0}]
+set xcs [expr {($cx0 + $cx1) / 2.0}]
 vwire m4 $gap_x [expr {[upper_y 1] + 0.3}] $yexit 0.5
-hwire m4 $yexit $xs $gap_x 0.5
-vwire m4 $xs [t CSX] $yexit 0.38
+hwire m4 $yexit $gap_x $xcs 0.5
+vwire m4 $xcs $yexit [expr {$cy1 - 0.3}] 0.5
 
 # driver outputs and midpoints under the VSS line to the array's collecting lines
 foreach {x0 y0 xl top} [list \
     $b5 [expr {$yvss - 0.7}] $xl5 $top5 \
-    $b8 [expr {$yvss - 1.4}] $xl8 $top8 \
-    [sdx k5 R] [expr {$yvss - 2.1}] $xm5 $topm5 \
+    [sdx k5 R] [expr {$yvss - 1.4}] $xm5 $topm5 \
+    $b8 [expr {$yvss - 2.8}] $xl8 $top8 \
     [sdx k8 L] [expr {$yvss - 3.5}] $xm8 $topm8] {
   vwire m1 $x0 [sdmid n5] $y0
   via via1 $x0 $y0
@@ -707,6 +715,10 @@ foreach {x0 y0 xl top} [list \
   via via1 $xl $y0
   vwire m1 $xl $y0 $top 0.32
 }
+
+# The M8 bottom line runs on past its collector: the stub brings the 8-unit
+# midpoint's load to about 8/5 of the 5-unit one's, which keeps the charge ratio.
+hwire m2 [expr {$yvss - 3.5}] [expr {$xm8 - $m8_stub}] $xm8
 
 # OUTPUT
 foreach name [dict keys $devices] {puts "DEVICE $name [devget $name x] [devget $name y]"}
