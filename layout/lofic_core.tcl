@@ -700,8 +700,8 @@ hwire m2 $yvss $xvss [tcl::mathfunc::max {*}$vss_x]
 set yexit [expr {[upper_y [expr {$nrow - 1}]] + 2.0}]
 set xcs [expr {($cx0 + $cx1) / 2.0}]
 vwire m4 $gap_x [expr {[upper_y 1] + 0.3}] $yexit 0.5
-hwire m4 $yexit $gap_x $xcs 0.3
-vwire m4 $xcs $yexit [expr {$cy1 - 0.3}] 0.3
+hwire m4 $yexit $gap_x $xcs 0.5
+vwire m4 $xcs $yexit [expr {$cy1 - 0.3}] 0.5
 
 # driver outputs and midpoints under the VSS line to the array's collecting lines
 foreach {x0 y0 xl top} [list \
