@@ -49,16 +49,19 @@ set bypass_n {
   n1   n 2    0.5  U
   n2   n 2    0.5  U
 }
-# PMOS bypasses, each in its own well, and the gate inverters, in row 1; the
-# number after each device is the gap to the next guard ring
-set bypass_row {
-  p2   p 4    0.5  D 1.5
+# PMOS bypasses, each in its own well, under the stack's nodes in row 1, and the
+# gate inverters after them; the number after each device is the gap to the next
+# guard ring
+set bypass_p {
+  p2   p 4    0.5  D 2.7
+  p1   p 4    0.5  D 2.7
+  p0   p 4    0.5  D 1.5
+}
+set bypass_inv {
   in2  n 0.42 0.5  D 1.5
   ip2  p 0.42 0.5  D 0.4
   ip1  p 0.42 0.5  D 1.5
-  in1  n 0.42 0.5  D 1.5
-  p1   p 4    0.5  D 2.7
-  p0   p 4    0.5  D 1.5
+  in1  n 0.42 0.5  D 0.4
   in0  n 0.42 0.5  D 1.5
   ip0  p 0.42 0.5  D 1.5
 }
@@ -325,7 +328,8 @@ set fx0 [expr {$px1 + $island_space}]
 row $sink $shift $row1
 row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
 row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
-gaprow $bypass_row [expr {[ringx ycl R] + 0.145 + $driver_gap + 0.8}] $row1
+gaprow $bypass_p [expr {[ringx ycl R] + 0.145 + $driver_gap + 0.8}] $row1
+set inv_x0 [expr {[ringx p0 R] + 0.145 + $driver_gap}]
 
 # NG2 WELL
 # The NMOS bypasses sit at the left end of the window with a tap beside them. The
@@ -350,6 +354,9 @@ foreach {xt half} [list $tap_a [expr {[devget n0 w] / 2.0}] $tap_b 0.25] {
 # They close the feedback island, which grows to the right with them.
 row [pick $feedback {p3 hd}] [expr {$ng2_x1 + 2.3}] $row2
 set fx1 [expr {[ringx hd R] + 0.145 + 0.615}]
+
+# The inverters start past the island, so that their drops meet none of the island's.
+gaprow $bypass_inv [expr {max($inv_x0, $fx1 + 1.0)}] $row1
 box values [um $fx0] [um [expr {$row2 - $island_half}]] [um $fx1] [um [expr {$row2 + $island_half}]]
 sky130::mvdeep_nwell_draw
 fill_island $fx0 $fx1 [list \
@@ -440,7 +447,7 @@ drop N1 [sdx n1 R] [sdmid n0]
 drop N2 [sdx n2 R] [sdmid n0]
 
 # NG2 gates joined through their pads, then down to NGT beside the stack
-set xg [expr {$ng2_x1 + 0.6}]
+set xg [expr {$ng2_x1 + 1.2}]
 hwire m1 [gy base] [devget base x] $xg 0.23
 drop NGT $xg [gy base]
 # the top cell's drain joins the gate line in place of a drop of its own
@@ -474,8 +481,11 @@ foreach {name upper lower} {p2 N2 N1 p1 N1 N0 p0 N0 NB} {
   drop $upper [sdx $name L] [sdmid $name]
   drop $lower [sdx $name R] [sdmid $name]
 }
-set yfe [expr {$row1 - 4.0}]
-foreach {n p side net fe group} {in2 ip2 R FEB2 FE2 {p2 in2 ip2} in1 ip1 L FEB1 FE1 {ip1 in1 p1} in0 ip0 R FEB0 FE0 {p0 in0 ip0}} {
+# Each FE line joins its PMOS bypass gate and its inverter on m2 under the VSS line.
+foreach {n p side net fe group yfe} [list \
+    in2 ip2 R FEB2 FE2 {p2 in2 ip2} [expr {$row1 - 4.0}] \
+    in1 ip1 L FEB1 FE1 {p1 ip1 in1} [expr {$row1 - 4.7}] \
+    in0 ip0 R FEB0 FE0 {p0 in0 ip0} [expr {$row1 - 5.4}]] {
   if {$side eq "R"} {set x [jumper $n $p]} else {set x [jumper $p $n]}
   drop $net $x [sdmid $n]
   set other [expr {$side eq "R" ? "L" : "R"}]
@@ -484,13 +494,17 @@ foreach {n p side net fe group} {in2 ip2 R FEB2 FE2 {p2 in2 ip2} in1 ip1 L FEB1 
   via via1 [ringx $n $other] [expr {$row1 - 3.3}]
   ringtie $p $side
   drop VDD2 [sdx $p $side] [sdmid $p]
-  foreach name $group {vwire m1 [devget $name x] [gy $name] $yfe}
-  hwire m1 $yfe [devget [lindex $group 0] x] [devget [lindex $group 2] x] 0.26
-  tag $fe m1 [devget [lindex $group 1] x] $yfe
+  foreach name $group {
+    vwire m1 [devget $name x] [gy $name] $yfe
+    via via1 [devget $name x] $yfe
+  }
+  set xs_fe [lmap name $group {devget $name x}]
+  hwire m2 $yfe [tcl::mathfunc::min {*}$xs_fe] [tcl::mathfunc::max {*}$xs_fe]
+  tag $fe m2 [devget [lindex $group 1] x] $yfe
 }
 
 # VDD2 for the inverters comes down from the feedback island's ring
-set xr [expr {[devget ip1 x] - 1.2}]
+set xr [expr {$fx1 - 1.0}]
 via mcon $xr [expr {$row2 - $island_half}]
 vwire m1 $xr [t VDD2] [expr {$row2 - $island_half}]
 via via1 $xr [t VDD2]
