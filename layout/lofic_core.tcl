@@ -108,7 +108,6 @@ set island_p 8.6
 set island_space 6.3
 set island_half 3.6
 set driver_gap 1.5
-set array_space 3.2
 
 # HELPERS
 proc um {v} {return [format %.3fum $v]}
@@ -234,19 +233,6 @@ proc row {list x0 y} {
     device $name $kind $w $l $orient $x $y
     set x [expr {$x + $half + 0.4}]
   }
-}
-
-# Guardless devices on one p-well, 0.34 um between diffusions so that their HV
-# implants merge. Returns the right edge of the last diffusion.
-proc chain {list x0 y} {
-  set x $x0
-  foreach {name kind w l orient} $list {
-    set half [expr {$l / 2.0 + 0.29}]
-    set x [expr {$x + $half}]
-    device $name $kind $w $l $orient $x $y 0
-    set x [expr {$x + $half + 0.34}]
-  }
-  return [expr {$x - 0.34}]
 }
 
 # Guardless devices in series on one diffusion: each shares its contacted strip
@@ -730,12 +716,11 @@ foreach {x0 y0 xl top} [list \
   vwire m1 $xl $y0 $top 0.32
 }
 
-# The M8 bottom line runs on past its collector: the stub brings the 8-unit
-# midpoint's load to about 8/5 of the 5-unit one's, which keeps the charge ratio.
+# The M8 bottom line runs on past its collector. The stub adds about 0.6 fF to the
+# 8-unit midpoint, which trims the extracted charge ratio back to 8:5.
 hwire m2 [expr {$yvss - 3.5}] [expr {$xm8 - $m8_stub}] $xm8
 
 # OUTPUT
-foreach name [dict keys $devices] {puts "DEVICE $name [devget $name x] [devget $name y]"}
 select top cell
 save lofic_core
 gds write lofic_core.gds

@@ -32,9 +32,11 @@ and a second tap stands between the stack and the three NMOS bypasses at the lef
 the window, so no n-diffusion lies 15 um or more from a tap.
 
 The PMOS bypasses of FE0 to FE2 have their wells on N0, N1 and N2. A well inside a deep
-n-well island joins the island, so they sit in row 1 below the feedback island, each in
-its own well, with the gate inverters between them. FE3's PMOS and the header stay in
-the island on VDD2.
+n-well island joins the island, so they sit in row 1 side by side under the stack's
+nodes, each in its own well, and the three gate inverters follow past the island's right
+end, where their drops meet none of the island's. The FE lines join each PMOS gate to
+its inverter on m2 under the VSS line. FE3's PMOS and the header stay in the island on
+VDD2.
 
 ## Rule findings
 
@@ -49,6 +51,7 @@ the island on VDD2.
 | Thick-oxide notch 0.685 um high between the 0.42 um cells and the island fill | hvi.2a, 0.7 um | window top 1.0 um above the stack's centre line |
 | Thick-oxide notch 0.475 um beside the 2 um bypass NMOS | hvi.2a | tap beside them as tall as their diffusion |
 | Stack drop and a row-1 drop 0.09 um apart on N1 and on NGT | met1.2 | bypass row 0.8 um further right; the top cell's drain joined to the gate line in place of a drop |
+| Row-1 drops lying on island drops (NB on NGT, FEB2 on NGT): shorts that DRC cannot see | seen in LVS | NGT drop 1.2 um past the stack; inverters past the island |
 | Midpoint device gate jumpers beside the ring contacts | met1.2 | VINJ joined on m2 |
 | M8 collector on the VSS drop of the 8-unit driver NMOS | a short, seen in LVS | array 6 um clear of row 1 |
 | m4 hop 0.3 um wide: corner where two wires meet narrower than 0.3 um | m4.1 | hop kept 0.5 um wide |
@@ -58,9 +61,11 @@ the island on VDD2.
 ## Area
 
 The first drawing of these leaves took 4520 um2 against 1712 um2 before. Row 1 now holds
-the three bypass groups (34 um) and the drivers with their midpoint devices, and each
+the bypasses and their inverters and the drivers with their midpoint devices, and each
 injector unit is a pair of MIMs stacked in its column, which doubles the array's height.
-With the array and drivers moved to the left end the core is 4254 um2.
+With the array and drivers moved to the left end the core took 4254 um2, and with the
+inverters past the island 4475 um2. The area above row 1 between the array and the pixel
+island is empty.
 
 Figures: `signoff run signoff/lofic_core.toml --only drc -j 2` for each rule row, and
 `signoff extract signoff/lofic_core.toml lofic_core` for the LVS rows.
