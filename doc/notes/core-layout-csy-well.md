@@ -46,7 +46,7 @@ schematic.
 
 | Change | CSY | VDD2 to CSY | strobe_ns at ss_cold | strobe_ns at ff_hot | Kept |
 |---|---|---|---|---|---|
-| First cut: stack of abutted cells, NMOS bypasses in the window, PMOS bypasses and inverters in row 1 after YCL | 27.2 fF | 10.2 fF | 165.2 | 217.4 | yes |
+| First cut: stack of abutted cells, NMOS bypasses in the window, PMOS bypasses and inverters in row 1 after YCL (ff_hot with the injector array of one group a row) | 27.2 fF | 10.2 fF | 165.2 | 217.4 | yes |
 | Injector array and drivers at the left end, short CSX hop | 27.2 fF | 10.2 fF | 165.0 | 217.2 | yes |
 | PMOS bypasses side by side under the stack's nodes, inverters past the island | 27.2 fF | 10.2 fF | 161.3 | 211.9 | yes |
 
