@@ -19,7 +19,7 @@ iph pd 0 0
 * the same size held at NG1's own terminal voltages. It must follow lofic_feedback.
 eng1g ng1g 0 xcore.csx 0 1
 eng1d ng1d 0 xcore.csy 0 1
-eng1s ng1s 0 xcore.xfb.ns1 0 1
+eng1s ng1s 0 xcore.ns1 0 1
 xng1copy ng1d ng1g ng1s 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0.25 pd=2.0 ps=2.0
 
 .tran 10n 4u
@@ -31,7 +31,7 @@ while code < 16
   reset
 
 * A reset drops the saves, so they are set again for every code.
-  save col xcore.csx xcore.csy xcore.xfb.ns1 xcore.xinj.m5 xcore.xinj.m8
+  save col xcore.csx xcore.csy xcore.ns1 xcore.m5 xcore.m8
   save @m.xng1copy.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
   run
   meas tran off_reset find v(col) at=1.35u
@@ -43,13 +43,13 @@ while code < 16
   set ratio_now = $&ratio
 
 * NG1 at the feedback-on reset, before the 8 units step
-  let ng1_vds_wave = v(xcore.csy) - v(xcore.xfb.ns1)
+  let ng1_vds_wave = v(xcore.csy) - v(xcore.ns1)
   meas tran ng1_vds find ng1_vds_wave at=3.35u
   meas tran ng1_vdsat find @m.xng1copy.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=3.35u
   let margin = ng1_vds - ng1_vdsat
   if code = 0
-    meas tran mid5_dc find v(xcore.xinj.m5) at=1.35u
-    meas tran mid8_dc find v(xcore.xinj.m8) at=1.35u
+    meas tran mid5_dc find v(xcore.m5) at=1.35u
+    meas tran mid8_dc find v(xcore.m8) at=1.35u
     meas tran csx_reset find v(xcore.csx) at=3.35u
     meas tran csy_reset_code0 find v(xcore.csy) at=3.35u
     let ng1_margin_code0 = margin

@@ -21,7 +21,7 @@ iprobe 0 xcore.csx dc 0 ac 1
 .control
 option klu=0
 op
-print v(xcore.csx) v(xcore.csy) v(vrst) v(col) v(xcore.xfb.ngt) v(xcore.xfb.ns1)
+print v(xcore.csx) v(xcore.csy) v(vrst) v(col) v(xcore.ns1)
 noise v(col) iprobe dec 10 1k 1g 1
 setplot noise2
 let read_v = onoise_total

@@ -33,7 +33,7 @@ iph pd 0 pwl(0 0 39.05u 0 39.052u 1.07n 79.05u 1.07n 79.052u 0 116.45u 0 116.452
 .tran 10n 185.5u
 .control
 save col busy cal_fail code3 code2 code1 code0 sa sb aza azb xcol.xcore.csx xcol.xcore.csy
-+ xcol.vrst xcol.xcore.xfb.ns1 xcol.xcore.fd
++ xcol.vrst xcol.xcore.ns1 xcol.xcore.fd
 + @m.xcol.xcore.xfb.xng1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 run
 rusage time
@@ -98,12 +98,12 @@ meas tran vrst find v(xcol.vrst) at=38.9u
 meas tran csx_reset find v(xcol.xcore.csx) at=38.9u
 meas tran col_reset find v(col) at=38.9u
 meas tran csy_reset find v(xcol.xcore.csy) at=38.9u
-meas tran ns1_reset find v(xcol.xcore.xfb.ns1) at=38.9u
+meas tran ns1_reset find v(xcol.xcore.ns1) at=38.9u
 meas tran vdsat_reset find @m.xcol.xcore.xfb.xng1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=38.9u
 meas tran csx_low_on find v(xcol.xcore.csx) at=79.9u
 meas tran col_low_on find v(col) at=79.9u
 meas tran csy_low_on find v(xcol.xcore.csy) at=79.9u
-meas tran ns1_low_on find v(xcol.xcore.xfb.ns1) at=79.9u
+meas tran ns1_low_on find v(xcol.xcore.ns1) at=79.9u
 meas tran vdsat_low_on find @m.xcol.xcore.xfb.xng1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] at=79.9u
 meas tran csx_low_off find v(xcol.xcore.csx) at=181.2u
 meas tran col_low_off find v(col) at=181.2u

@@ -1,4 +1,4 @@
-.subckt lofic_feedback CSX CSY FBEN FBENB FE0 FE1 FE2 FE3 FBOFF VFBS VDDFB VDD2 VSS
+.subckt lofic_feedback CSX CSY NS1 FBEN FBENB FE0 FE1 FE2 FE3 FBOFF VFBS VDDFB VDD2 VSS
 
 * COMMON-SOURCE STAGE
 * 0.42 um wide and 8.5 um long, the gate area of the earlier 0.5 x 7.14 um device, so

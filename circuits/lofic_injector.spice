@@ -1,4 +1,4 @@
-.subckt lofic_injector CSX INJ5 INJ8 VINJ VSS
+.subckt lofic_injector CSX M5 M8 INJ5 INJ8 VINJ VSS
 
 * UNIT PAIRS
 * Each unit is two 1 um x 1 um MIMs (2.6 fF each) in series, which halves the load
