@@ -15,7 +15,7 @@ RTL     := rtl/lofic_ctrl.sv rtl/lofic_ctrl_cosim.sv
 # miscompiles on some hosts, so the build never sees them.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: build deps sim cal check clean
+.PHONY: build deps sim cal check codes-mismatch clean
 
 build: $(COSIM)
 
@@ -59,6 +59,32 @@ cal: $(COSIM) deps
 
 check: deps
 	$(PYTHON) -m pytest -q tests
+
+# CODES OVER MISMATCH
+# signoff draws mismatch seeds only for a row that has samples, and the sign-off
+# configuration holds no such row for the codes bench, so this target writes a
+# configuration into build/ that includes it and adds one. Each seed's search code is
+# judged against the exhaustive best of the same seed. The table goes to
+# build/codes_mismatch.md; a seed with CAL_FAIL, an error over 1 LSB, a pass at code 0
+# or 15, or a void run fails the target once the table is written.
+SEEDS_TT      ?= 20
+SEEDS_CORNERS ?= 5
+JOBS          ?= 2
+MISMATCH      := $(BUILD)/codes-mismatch
+
+codes-mismatch: $(COSIM) deps
+	rm -rf $(MISMATCH)
+	mkdir -p $(MISMATCH)
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[spec]]' 'name = "code_error_mismatch"' \
+		'figure = "codes.code_error_lsb"' 'samples = $(SEEDS_TT)' 'max = 1' 'unit = "LSB"' \
+		'about = "Calibration code against the exhaustive best code of the same mismatch seed"' \
+		> $(MISMATCH)/codes_mismatch.toml
+	-$(SIGNOFF) sim $(MISMATCH)/codes_mismatch.toml codes --corner tt --samples $(SEEDS_TT) -j $(JOBS) \
+		--out $(MISMATCH)/tt
+	-test $(SEEDS_CORNERS) -eq 0 || $(SIGNOFF) sim $(MISMATCH)/codes_mismatch.toml codes \
+		--corner ss_cold,ff_hot --samples $(SEEDS_CORNERS) -j $(JOBS) --out $(MISMATCH)/corners
+	$(PYTHON) benches/codes_table.py $(MISMATCH)/tt $(MISMATCH)/corners > $(BUILD)/codes_mismatch.md; \
+		status=$$?; cat $(BUILD)/codes_mismatch.md; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -66,16 +66,16 @@ ain [cmp t_fboff_a t_fben_a t_sel_a t_sg_a t_tg_a t_rst_a idle_a cal_req_a pgood
 + [d_cmp d_tfboff d_tfben d_tsel d_tsg d_ttg d_trst d_idle d_req d_pgood d_rstn d_clk] bridge_in
 .model bridge_in adc_bridge in_low={0.3*vddlv} in_high={0.7*vddlv}
 actrl [d_cmp d_tfboff d_tfben d_tsel d_tsg d_ttg d_trst d_idle d_req d_pgood d_rstn d_clk]
-+ [d_fail d_code3 d_code2 d_code1 d_code0 d_busy d_latch d_azb d_aza d_sb d_sa d_inj8 d_inj5
++ [d_xfer d_azo d_fail d_code3 d_code2 d_code1 d_code0 d_busy d_latch d_azb d_aza d_sb d_sa d_inj8 d_inj5
 + d_fe3 d_fe2 d_fe1 d_fe0 d_fboff d_fben d_sel d_sg d_tg d_rst] controller
 .model controller d_cosim simulation="$ROOT/build/lofic_ctrl_cosim.so"
-aout [d_fail d_code3 d_code2 d_code1 d_code0 d_busy d_latch d_azb d_aza d_sb d_sa d_inj8 d_inj5
+aout [d_xfer d_azo d_fail d_code3 d_code2 d_code1 d_code0 d_busy d_latch d_azb d_aza d_sb d_sa d_inj8 d_inj5
 + d_fe3 d_fe2 d_fe1 d_fe0 d_fboff d_fben d_sel d_sg d_tg d_rst]
-+ [cal_fail code3 code2 code1 code0 busy latch azb aza sb sa inj8 inj5
++ [xfer azo cal_fail code3 code2 code1 code0 busy latch azb aza sb sa inj8 inj5
 + fe3 fe2 fe1 fe0 fboff fben sel sg tg rst] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vddlv} out_undef={0.5*vddlv} t_rise=1n t_fall=1n
 
 * COLUMN
-xcol pd col rst tg sg sel fben fboff fe0 fe1 fe2 fe3 inj5 inj8 sa sb aza azb latch cmp
+xcol pd col rst tg sg sel fben fboff fe0 fe1 fe2 fe3 inj5 inj8 sa sb aza azb azo xfer latch cmp
 + vinj vfbs vddfb vtgl ibn ibp ibr vdd2 vddl 0 lofic_column
 xpd pd 0 lofic_pd

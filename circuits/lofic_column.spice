@@ -5,7 +5,7 @@
 .include lofic_vrst.spice
 
 .subckt lofic_column PD COL RST TG SG SEL FBEN FBOFF FE0 FE1 FE2 FE3 INJ5 INJ8 SA SB AZA AZB
-+ LATCH CMP VINJ VFBS VDDFB VTGL IBN IBP IBR VDD2 VDDL VSS
++ AZO XFER LATCH CMP VINJ VFBS VDDFB VTGL IBN IBP IBR VDD2 VDDL VSS
 
 * LOGIC BUFFERS
 * Kit buffers take the controller's outputs at VDDL and drive the shifters.
@@ -25,6 +25,8 @@ xbsa SA VSS VSS VDDL VDDL sa_b sky130_fd_sc_hd__buf_2
 xbsb SB VSS VSS VDDL VDDL sb_b sky130_fd_sc_hd__buf_2
 xbaza AZA VSS VSS VDDL VDDL aza_b sky130_fd_sc_hd__buf_2
 xbazb AZB VSS VSS VDDL VDDL azb_b sky130_fd_sc_hd__buf_2
+xbazo AZO VSS VSS VDDL VDDL azo_b sky130_fd_sc_hd__buf_2
+xbxfer XFER VSS VSS VDDL VDDL xfer_b sky130_fd_sc_hd__buf_2
 xblatch LATCH VSS VSS VDDL VDDL latch_b sky130_fd_sc_hd__buf_2
 
 * LEVEL SHIFTERS
@@ -45,6 +47,8 @@ xlsa sa_b sa_h sab_h VSS VDDL VDD2 VSS lofic_levelshift
 xlsb sb_b sb_h sbb_h VSS VDDL VDD2 VSS lofic_levelshift
 xlaza aza_b aza_h azab_h VSS VDDL VDD2 VSS lofic_levelshift
 xlazb azb_b azb_h azbb_h VSS VDDL VDD2 VSS lofic_levelshift
+xlazo azo_b azo_h azob_h VSS VDDL VDD2 VSS lofic_levelshift
+xlxfer xfer_b xfer_h xferb_h VSS VDDL VDD2 VSS lofic_levelshift
 
 * CORE
 xcore PD COL tg_h rstb_h sg_h sgb_h sel_h fben_h fbenb_h fe0_h fe1_h fe2_h fe3_h fboff_h
@@ -55,7 +59,7 @@ xcore PD COL tg_h rstb_h sg_h sgb_h sel_h fben_h fbenb_h fe0_h fe1_h fe2_h fe3_h
 xrep vrst VFBS IBR VDD2 VSS lofic_vrst
 
 * COMPARATOR
-xpre COL sa_h sb_h aza_h azb_h outp outn IBP VDD2 VSS lofic_preamp
+xpre COL sa_h sb_h aza_h azb_h azo_h xfer_h outp outn IBP VDD2 VSS lofic_preamp
 xlat outp outn latch_b CMP VDDL VSS lofic_latch
 
 * COLUMN LINE

@@ -5,6 +5,7 @@ module lofic_ctrl #(
   parameter int AZ_CLOCKS    = 3,
   parameter int INJ_CLOCKS   = 1,
   parameter int SMP_CLOCKS   = 6,
+  parameter int HOLD_CLOCKS  = 1,
   parameter int FB_SETTLE    = 4
 ) (
   input  logic       CLK,
@@ -32,16 +33,29 @@ module lofic_ctrl #(
   output logic       SB,
   output logic       AZA,
   output logic       AZB,
+  output logic       AZO,
+  output logic       XFER,
   output logic       LATCH,
   output logic       BUSY,
   output logic [3:0] CODE,
-  output logic       CAL_FAIL
+  output logic       CAL_FAIL,
+  output logic [3:0] PASS1_CODE,
+  output logic [3:0] PASS2_CODE
 );
 
-  localparam int PHASE_CLOCKS = RST_CLOCKS + AZ_CLOCKS + INJ_CLOCKS + SMP_CLOCKS;
+  localparam int PHASE_CLOCKS = RST_CLOCKS + AZ_CLOCKS + INJ_CLOCKS + SMP_CLOCKS + HOLD_CLOCKS;
   localparam int AZ_END       = RST_CLOCKS + AZ_CLOCKS;
   localparam int INJ_START    = AZ_END + INJ_CLOCKS;
+  localparam int SMP_END      = INJ_START + SMP_CLOCKS;
+  localparam int XFER_END     = RST_CLOCKS - 2;
+  localparam int AZO_END      = RST_CLOCKS - 1;
   localparam int WAIT_CLOCKS  = 3;
+
+  // Clocks from the start of a search to its result: eight decisions of two phases, the
+  // transfer, the latch and the wait for the synchronized CMP, then the check pair and
+  // the close.
+  localparam int DECISION_CLOCKS = 2 * PHASE_CLOCKS + 2 + WAIT_CLOCKS;
+  localparam int SEARCH_CLOCKS   = 8 * DECISION_CLOCKS + 2 * PHASE_CLOCKS + 1;
   localparam int COUNT_WIDTH  = $clog2(PHASE_CLOCKS + 1);
   localparam int PGOOD_WIDTH  = $clog2(PGOOD_SETTLE + 1);
   localparam int FB_WIDTH     = $clog2(FB_SETTLE + 1);
@@ -49,6 +63,7 @@ module lofic_ctrl #(
   typedef enum logic [2:0] {
     S_PASS,
     S_PHASE,
+    S_SHARE,
     S_LATCH,
     S_WAIT,
     S_CLOSE
@@ -97,16 +112,20 @@ module lofic_ctrl #(
   logic [COUNT_WIDTH-1:0] count, count_next;
   logic                   pass, pass_next;          // 1 = CA and CB exchanged
   logic                   check, check_next;        // final check pair
-  logic                   second, second_next;  // second phase of a decision
+  logic                   second, second_next;      // second phase of a decision
   logic [1:0]             bit_index, bit_index_next;
   logic [3:0]             work, work_next;          // code so far, or the result
-  logic [3:0]             code0, code0_next;
+  logic [3:0]             code0, code0_next;      // pass 1 result
+  logic [3:0]             code1, code1_next;      // pass 2 result
+  logic                   failed, failed_next;    // comparator never changed
   logic [7:0]             samples, samples_next;    // raw CMP of every decision
   logic                   pending, pending_next;
   logic                   finish;
   logic [3:0]             trial;
   logic [3:0]             decided;
   logic [3:0]             code_mean;
+  logic [7:0]             samples_all;
+  logic                   stuck;
 
   assign trial = work | (4'b0001 << bit_index);
 
@@ -115,15 +134,19 @@ module lofic_ctrl #(
     count_next     = count;
     pass_next      = pass;
     check_next     = check;
-    second_next  = second;
+    second_next    = second;
     bit_index_next = bit_index;
     work_next      = work;
     code0_next     = code0;
+    code1_next     = code1;
+    failed_next    = failed;
     samples_next   = samples;
     pending_next   = pending;
     finish         = 1'b0;
     decided        = (cmp_sync ^ pass) ? trial : work;
     code_mean      = 4'((5'(code0) + 5'(decided) + 5'd1) >> 1);  // rounds up, as each truncating pass rounds down
+    samples_all    = {samples[6:0], cmp_sync};
+    stuck          = (samples_all == 8'h00) || (samples_all == 8'hFF);
 
     case (state)
       S_PASS: begin
@@ -132,10 +155,11 @@ module lofic_ctrl #(
           count_next     = '0;
           pass_next      = 1'b0;
           check_next     = 1'b0;
-          second_next  = 1'b0;
+          second_next    = 1'b0;
           bit_index_next = 2'd3;
           work_next      = '0;
           samples_next   = '0;
+          failed_next    = 1'b0;
           pending_next   = 1'b0;
         end
       end
@@ -148,11 +172,13 @@ module lofic_ctrl #(
           else if (check)
             state_next = S_CLOSE;
           else
-            state_next = S_LATCH;
+            state_next = S_SHARE;
         end else begin
           count_next = count + 1'b1;
         end
       end
+
+      S_SHARE: state_next = S_LATCH;
 
       S_LATCH: begin
         state_next = S_WAIT;
@@ -163,8 +189,8 @@ module lofic_ctrl #(
         if (count == COUNT_WIDTH'(WAIT_CLOCKS - 1)) begin
           state_next    = S_PHASE;
           count_next    = '0;
-          second_next = 1'b0;
-          samples_next  = {samples[6:0], cmp_sync};
+          second_next   = 1'b0;
+          samples_next  = samples_all;
           if (bit_index != 2'd0) begin
             bit_index_next = bit_index - 1'b1;
             work_next      = decided;
@@ -174,9 +200,13 @@ module lofic_ctrl #(
             bit_index_next = 2'd3;
             work_next      = '0;
           end else begin
-            pass_next  = 1'b0;
-            check_next = 1'b1;
-            work_next  = code_mean;
+            // The check pair runs at the code that will be published, so a failed
+            // search checks the code it keeps.
+            code1_next  = decided;
+            failed_next = stuck;
+            pass_next   = 1'b0;
+            check_next  = 1'b1;
+            work_next   = stuck ? CODE : code_mean;
           end
         end else begin
           count_next = count + 1'b1;
@@ -208,10 +238,12 @@ module lofic_ctrl #(
       count     <= '0;
       pass      <= 1'b0;
       check     <= 1'b0;
-      second  <= 1'b0;
+      second    <= 1'b0;
       bit_index <= 2'd3;
       work      <= '0;
       code0     <= '0;
+      code1     <= '0;
+      failed    <= 1'b0;
       samples   <= '0;
       pending   <= 1'b1;
     end else begin
@@ -219,29 +251,33 @@ module lofic_ctrl #(
       count     <= count_next;
       pass      <= pass_next;
       check     <= check_next;
-      second  <= second_next;
+      second    <= second_next;
       bit_index <= bit_index_next;
       work      <= work_next;
       code0     <= code0_next;
+      code1     <= code1_next;
+      failed    <= failed_next;
       samples   <= samples_next;
       pending   <= pending_next;
     end
   end
 
   // RESULT
-  logic       stuck;
   logic [3:0] code_next;
 
-  assign stuck     = (samples == 8'h00) || (samples == 8'hFF);
-  assign code_next = (finish && !stuck) ? work : CODE;
+  assign code_next = finish ? work : CODE;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      CODE     <= '0;
-      CAL_FAIL <= 1'b0;
+      CODE       <= '0;
+      CAL_FAIL   <= 1'b0;
+      PASS1_CODE <= '0;
+      PASS2_CODE <= '0;
     end else if (finish) begin
-      CODE     <= code_next;
-      CAL_FAIL <= stuck;
+      CODE       <= code_next;
+      CAL_FAIL   <= failed;
+      PASS1_CODE <= code0;
+      PASS2_CODE <= code1;
     end
   end
 
@@ -280,16 +316,24 @@ module lofic_ctrl #(
   end
 
   // PIXEL CONTROLS
-  // CA takes the first phase of every decision and CB the second. Pass 1 runs the
+  // CA takes the first phase of every decision and CB the second. Pass 2 runs the
   // feedback-on phase first, so an error that follows the order of the phases
   // changes sign between the passes, as one that follows the capacitor does.
+  // The pair's gates are cut from the held samples while they are taken, and join
+  // them one clock before the latch. In the first phase's reset the gates sit on the
+  // clamp level through XFER; XFER opens first and AZO a clock later, so the offset
+  // that the store holds includes XFER's own charge.
   logic cap_b;     // the phase works on CB
   logic mode_on;   // the phase runs with the feedback on
   logic clear_b;   // CB's input is cleared during the first phase's reset
+  logic store;     // the preamp's outputs are stored on the latch side
+  logic clamp_g;   // the gates are clamped through XFER
 
   assign cap_b   = second_next;
   assign mode_on = second_next ^ pass_next;
   assign clear_b = !second_next && (count_next < COUNT_WIDTH'(RST_CLOCKS));
+  assign store   = !second_next && (count_next < COUNT_WIDTH'(AZO_END));
+  assign clamp_g = !second_next && (count_next < COUNT_WIDTH'(XFER_END));
 
   always_comb begin
     fben_next = FBEN;
@@ -314,6 +358,8 @@ module lofic_ctrl #(
       SB    <= 1'b0;
       AZA   <= 1'b0;
       AZB   <= 1'b0;
+      AZO   <= 1'b0;
+      XFER  <= 1'b0;
       LATCH <= 1'b0;
       BUSY  <= 1'b0;
     end else begin
@@ -332,6 +378,8 @@ module lofic_ctrl #(
         SB    <= 1'b0;
         AZA   <= 1'b0;
         AZB   <= 1'b0;
+        AZO   <= 1'b0;
+        XFER  <= 1'b0;
         LATCH <= 1'b0;
         BUSY  <= 1'b0;
       end else begin
@@ -342,11 +390,15 @@ module lofic_ctrl #(
         LATCH <= (state_next == S_LATCH);
 
         if (state_next == S_PHASE) begin
+          // The sample switch opens a clock before the next reset or the latch, so
+          // COL does not move while the switch turns off.
           RST <= (count_next < COUNT_WIDTH'(RST_CLOCKS));
-          SA  <= !cap_b;
-          SB  <= cap_b || clear_b;
+          SA  <= !cap_b && (count_next < COUNT_WIDTH'(SMP_END));
+          SB  <= cap_b && (count_next < COUNT_WIDTH'(SMP_END)) || clear_b;
           AZA <= !cap_b && (count_next < COUNT_WIDTH'(AZ_END));
           AZB <= cap_b && (count_next < COUNT_WIDTH'(AZ_END)) || clear_b;
+          AZO  <= store;
+          XFER <= clamp_g;
 
           // Mode and injector changes wait for the second reset clock, so RST is already high.
           if (count_next == COUNT_WIDTH'(1)) begin
@@ -364,8 +416,10 @@ module lofic_ctrl #(
           RST <= (state_next == S_CLOSE);
           SA  <= 1'b0;
           SB  <= 1'b0;
-          AZA <= 1'b0;
-          AZB <= 1'b0;
+          AZA  <= 1'b0;
+          AZB  <= 1'b0;
+          AZO  <= 1'b0;
+          XFER <= (state_next != S_CLOSE);
         end
       end
     end

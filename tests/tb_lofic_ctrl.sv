@@ -29,18 +29,23 @@ module tb_lofic_ctrl;
 
   logic       RST, TG, SG, SEL, FBEN, FBOFF;
   logic [3:0] FE;
-  logic       INJ5, INJ8, SA, SB, AZA, AZB, LATCH, BUSY;
+  logic       INJ5, INJ8, SA, SB, AZA, AZB, AZO, XFER, LATCH, BUSY;
   logic [3:0] CODE;
   logic       CAL_FAIL;
+  logic [3:0] PASS1_CODE, PASS2_CODE;
 
   lofic_ctrl dut (
     .CLK(CLK), .RST_N(RST_N), .PGOOD(PGOOD), .CAL_REQ(CAL_REQ), .IDLE(IDLE),
     .T_RST(T_RST), .T_TG(T_TG), .T_SG(T_SG), .T_SEL(T_SEL), .T_FBEN(T_FBEN),
     .T_FBOFF(T_FBOFF), .CMP(CMP),
     .RST(RST), .TG(TG), .SG(SG), .SEL(SEL), .FBEN(FBEN), .FBOFF(FBOFF), .FE(FE),
-    .INJ5(INJ5), .INJ8(INJ8), .SA(SA), .SB(SB), .AZA(AZA), .AZB(AZB),
-    .LATCH(LATCH), .BUSY(BUSY), .CODE(CODE), .CAL_FAIL(CAL_FAIL)
+    .INJ5(INJ5), .INJ8(INJ8), .SA(SA), .SB(SB), .AZA(AZA), .AZB(AZB), .AZO(AZO), .XFER(XFER),
+    .LATCH(LATCH), .BUSY(BUSY), .CODE(CODE), .CAL_FAIL(CAL_FAIL),
+    .PASS1_CODE(PASS1_CODE), .PASS2_CODE(PASS2_CODE)
   );
+
+  int search_clocks;
+  initial search_clocks = dut.SEARCH_CLOCKS;
 
   always #50 CLK = ~CLK;
 
@@ -77,7 +82,7 @@ module tb_lofic_ctrl;
   end
 
   // CONTINUOUS CHECKS
-  logic [22:0] outputs, outputs_last;
+  logic [32:0] outputs, outputs_last;
   logic        t_tg_q, t_sg_q, t_sel_q, t_fboff_q, t_fben_q;
   logic        busy_last = 1'b0;
   logic        rst_last = 1'b0;
@@ -85,11 +90,13 @@ module tb_lofic_ctrl;
   logic        inj_last = 1'b0;
   logic        az_last = 1'b0;
   logic        s_last = 1'b0;
+  logic        azo_last = 1'b0;
+  logic        xfer_last = 1'b0;
   int          since_rst_fall = 0;
   bit          started = 1'b0;
 
-  assign outputs = {CAL_FAIL, CODE, BUSY, LATCH, AZB, AZA, SB, SA, INJ8, INJ5,
-                    FE, FBOFF, FBEN, SEL, SG, TG, RST};
+  assign outputs = {XFER, PASS2_CODE, PASS1_CODE, AZO, CAL_FAIL, CODE, BUSY, LATCH, AZB, AZA, SB, SA,
+                    INJ8, INJ5, FE, FBOFF, FBEN, SEL, SG, TG, RST};
 
   always @(posedge CLK) begin
     t_tg_q    <= T_TG;
@@ -108,7 +115,7 @@ module tb_lofic_ctrl;
         check(SG && SEL && !TG, "search does not own SG, SEL, TG");
       end else if (!busy_last) begin
         check(FE == CODE, "FE differs from CODE in pass-through");
-        check(!(INJ5 || INJ8 || SA || SB || AZA || AZB || LATCH),
+        check(!(INJ5 || INJ8 || SA || SB || AZA || AZB || AZO || XFER || LATCH),
               "switches active in pass-through");
         check(TG == t_tg_q && SG == t_sg_q && SEL == t_sel_q && FBOFF == t_fboff_q,
               "pass-through does not follow T_*");
@@ -128,7 +135,24 @@ module tb_lofic_ctrl;
           check(since_rst_fall == AZ_CLK, "autozero opened out of place");
         if (!(SA || SB) && s_last)
           check(since_rst_fall == AZ_CLK + INJ_CLK + SMP_CLK, "sample opened out of place");
+        if (!(SA || SB) && s_last)
+          check(!RST && !LATCH, "sample opened with the reset or the latch");
       end
+
+      // The outputs are stored only while both inputs and both bottom plates sit on
+      // their clamps, and the store opens first.
+      if (AZO)
+        check(RST && AZA && AZB && SA && SB, "output store outside the clamps");
+      if (azo_last && !AZO && BUSY)
+        check(AZA && AZB && RST && !XFER, "output store opened out of order");
+
+      // The gates meet the samples only while both are clamped or both are held.
+      if (XFER && (SA || SB))
+        check(AZA && AZB && SA && SB && RST, "gates joined to a sample being taken");
+      if (xfer_last && !XFER && BUSY)
+        check(AZO && AZA && AZB, "gates cut from the clamps out of order");
+      if (LATCH)
+        check(XFER && xfer_last && !SA && !SB, "latch without the gates on the held samples");
 
       busy_last    = BUSY;
       rst_last     = RST;
@@ -136,8 +160,32 @@ module tb_lofic_ctrl;
       inj_last     = INJ5 || INJ8;
       az_last      = AZA || AZB;
       s_last       = SA || SB;
+      azo_last     = AZO;
+      xfer_last    = XFER;
       outputs_last = outputs;
     end
+  end
+
+  // CHECK PAIR CODES
+  // FE at the last two injections of a search, which belong to the check pair.
+  logic [3:0] fe_before = '0;
+  logic [3:0] fe_last = '0;
+  logic [3:0] check_off = '0;
+  logic [3:0] check_on = '0;
+  logic       check_inj = 1'b0;
+  logic       busy_last_check = 1'b0;
+
+  always @(negedge CLK) begin
+    if (started && BUSY && (INJ5 || INJ8) && !check_inj) begin
+      fe_before = fe_last;
+      fe_last   = FE;
+    end
+    if (started && !BUSY && busy_last_check) begin
+      check_off = fe_before;
+      check_on  = fe_last;
+    end
+    check_inj       = INJ5 || INJ8;
+    busy_last_check = BUSY;
   end
 
   // PHASE ORDER
@@ -192,12 +240,25 @@ module tb_lofic_ctrl;
   endtask
 
   task automatic run_search(input string name);
-    int first;
+    int first, length;
     first = latches;
     wait_busy(1'b1, 50, {name, ": search did not start"});
-    wait_busy(1'b0, 1000, {name, ": search did not end"});
+    length = 0;
+    while (BUSY === 1'b1 && length < 1000) begin
+      @(negedge CLK);
+      length++;
+    end
+    check(BUSY === 1'b0, {name, ": search did not end"});
+    @(negedge CLK);
+    check(length == search_clocks, $sformatf("%s: search took %0d clocks, not %0d", name, length,
+                                             search_clocks));
     check(latches - first == 8, $sformatf("%s: %0d decisions", name, latches - first));
-    $display("%s: CODE = %0d, CAL_FAIL = %0d", name, CODE, CAL_FAIL);
+    check(check_off == CODE && check_on == CODE,
+          $sformatf("%s: check pair at %0d and %0d, CODE %0d", name, check_off, check_on, CODE));
+    $display("%s: CODE = %0d, CAL_FAIL = %0d, passes %0d and %0d, %0d clocks", name, CODE, CAL_FAIL,
+             PASS1_CODE, PASS2_CODE, length);
+    if (!CAL_FAIL)
+      check(CODE == (PASS1_CODE + PASS2_CODE + 1) / 2, $sformatf("%s: CODE is not the rounded mean", name));
   endtask
 
   // Drive one T_RST pulse in pass-through and report how RST and FBEN answer.
@@ -220,7 +281,7 @@ module tb_lofic_ctrl;
   endtask
 
   // SEQUENCE
-  int   rst_high, fben_lead, fben_tail, pgood_time;
+  int   rst_high, fben_lead, fben_tail, pgood_time, started_at_edge, seen_at_edge;
   logic [3:0] code_before;
 
   initial begin
@@ -308,6 +369,38 @@ module tb_lofic_ctrl;
     IDLE = 1'b1;
     run_search("restart");
     check(!CAL_FAIL && CODE >= TARGET - 1 && CODE <= TARGET + 1, "restart: code off target");
+
+    // Request in the last idle clocks: IDLE falls 0 to 5 clocks after the request,
+    // which covers the clock in which the request is first seen and the clock in which
+    // the search starts. The search must stay pending and run whole in the next gap.
+    started_at_edge = 0;
+    seen_at_edge = 0;
+    for (int lead = 0; lead < 6; lead++) begin
+      int busy_clocks;
+      code_before = CODE;
+      cmp_mode = CMP_HIGH;
+      #33 CAL_REQ = 1'b1;
+      clocks(lead);
+      IDLE = 1'b0;
+      if (BUSY) started_at_edge++;
+      if (!BUSY && dut.pending) seen_at_edge++;
+      busy_clocks = 0;
+      repeat (40) begin
+        @(negedge CLK);
+        if (BUSY) busy_clocks++;
+      end
+      CAL_REQ = 1'b0;
+      check(busy_clocks == 0, $sformatf("last idle clock, lead %0d: BUSY for %0d clocks with IDLE low",
+                                        lead, busy_clocks));
+      check(CODE == code_before && !CAL_FAIL, $sformatf("last idle clock, lead %0d: result changed", lead));
+      cmp_mode = CMP_MODEL;
+      IDLE = 1'b1;
+      run_search($sformatf("last idle clock, lead %0d", lead));
+      check(!CAL_FAIL && CODE >= TARGET - 1 && CODE <= TARGET + 1,
+            $sformatf("last idle clock, lead %0d: code off target", lead));
+    end
+    check(seen_at_edge > 0 && started_at_edge > 0,
+          "last idle clock: no lead met the request or the start in the last idle clock");
 
     clocks(10);
     $display("%0d checks, %0d errors", checks, errors);
