@@ -21,8 +21,10 @@ xcasc_n ampp VSS drainp VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9
 * LOADS
 * Poly loads, because a triode MOS load of this value has about 50 fF of gate-to-channel
 * capacitance and settles too slowly after SB opens.
-xload_p ampp VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=86 $ 630 kOhm, 1.1 V at 1.75 uA
-xload_n ampn VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=86 $ 630 kOhm, 1.1 V at 1.75 uA
+* At 630 kOhm the gain fell to 17 at ff_hot; 800 kOhm gives 21 there and still leaves the
+* cascodes about 0.1 V at ss_cold.
+xload_p ampp VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=110 $ 800 kOhm, 1.4 V at 1.7 uA
+xload_n ampn VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=110 $ 800 kOhm, 1.4 V at 1.7 uA
 
 * SWING CLAMP
 * A fully steered tail would lift one output to about 2.1 V. These diodes limit the
