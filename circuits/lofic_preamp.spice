@@ -14,21 +14,21 @@ xpair_p drainn inp tail VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=2
 xpair_n drainp inn tail VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ 50 um2, weak inversion, gain above 20
 
 * CASCODES
-* Without them the output swing reaches the floating inputs through the 21 fF Cgd of the pair.
+* Without them the output swing reaches the floating gates through the 21 fF Cgd of the pair.
 xcasc_p ampn VSS drainn VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, little Vds taken from the pair
 xcasc_n ampp VSS drainp VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, little Vds taken from the pair
 
 * LOADS
 * Poly loads, because a triode MOS load of this value has about 50 fF of gate-to-channel
-* capacitance and settles too slowly after SB opens.
+* capacitance and settles too slowly after XFER closes.
 * At 630 kOhm the gain fell to 17 at ff_hot; 800 kOhm gives 21 there and still leaves the
 * cascodes about 0.1 V at ss_cold.
 xload_p ampp VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=110 $ 800 kOhm, 1.4 V at 1.7 uA
 xload_n ampn VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=110 $ 800 kOhm, 1.4 V at 1.7 uA
 
 * SWING CLAMP
-* A fully steered tail would lift one output to about 2.1 V. These diodes limit the
-* differential swing so both outputs stay below 1.8 V, and carry no current near balance.
+* A fully steered tail would lift one output to about 2.7 V and leave the pair slow to
+* return. These diodes limit the differential swing and carry no current near balance.
 xclamp_p ampp ampp ampn VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off within 0.5 V of balance
 xclamp_n ampn ampn ampp VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off within 0.5 V of balance
 

@@ -50,15 +50,15 @@ module lofic_ctrl #(
   localparam int XFER_END     = RST_CLOCKS - 2;
   localparam int AZO_END      = RST_CLOCKS - 1;
   localparam int WAIT_CLOCKS  = 3;
-
-  // Clocks from the start of a search to its result: eight decisions of two phases, the
-  // transfer, the latch and the wait for the synchronized CMP, then the check pair and
-  // the close.
-  localparam int DECISION_CLOCKS = 2 * PHASE_CLOCKS + 2 + WAIT_CLOCKS;
-  localparam int SEARCH_CLOCKS   = 8 * DECISION_CLOCKS + 2 * PHASE_CLOCKS + 1;
   localparam int COUNT_WIDTH  = $clog2(PHASE_CLOCKS + 1);
   localparam int PGOOD_WIDTH  = $clog2(PGOOD_SETTLE + 1);
   localparam int FB_WIDTH     = $clog2(FB_SETTLE + 1);
+
+  // Clocks from the start of a search to its result: eight decisions of two phases, the
+  // transfer, the latch and the wait for the synchronized CMP, then the check pair and
+  // the close. The benches size their windows from this count (benches/lofic_search.inc).
+  localparam int DECISION_CLOCKS = 2 * PHASE_CLOCKS + 2 + WAIT_CLOCKS;
+  localparam int SEARCH_CLOCKS   = 8 * DECISION_CLOCKS + 2 * PHASE_CLOCKS + 1;
 
   typedef enum logic [2:0] {
     S_PASS,
@@ -115,9 +115,9 @@ module lofic_ctrl #(
   logic                   second, second_next;      // second phase of a decision
   logic [1:0]             bit_index, bit_index_next;
   logic [3:0]             work, work_next;          // code so far, or the result
-  logic [3:0]             code0, code0_next;      // pass 1 result
-  logic [3:0]             code1, code1_next;      // pass 2 result
-  logic                   failed, failed_next;    // comparator never changed
+  logic [3:0]             code0, code0_next;        // pass 1 result
+  logic [3:0]             code1, code1_next;        // pass 2 result
+  logic                   failed, failed_next;      // comparator never changed
   logic [7:0]             samples, samples_next;    // raw CMP of every decision
   logic                   pending, pending_next;
   logic                   finish;

@@ -402,6 +402,26 @@ module tb_lofic_ctrl;
     check(seen_at_edge > 0 && started_at_edge > 0,
           "last idle clock: no lead met the request or the start in the last idle clock");
 
+    // Shortest idle gap: IDLE high for one clock less than the search and its start
+    // leaves the search pending, one clock more lets it finish.
+    for (int gap = search_clocks - 1; gap <= search_clocks + 1; gap++) begin
+      IDLE = 1'b0;
+      request();
+      clocks(5);
+      IDLE = 1'b1;
+      clocks(gap);
+      IDLE = 1'b0;
+      clocks(5);
+      if (dut.pending)
+        $display("idle gap of %0d clocks: search pending", gap);
+      else
+        $display("idle gap of %0d clocks: search finished", gap);
+      check(dut.pending == (gap < search_clocks + 1), $sformatf("idle gap of %0d clocks misjudged", gap));
+    end
+    IDLE = 1'b1;
+    wait_busy(1'b0, 1000, "shortest gap: pending search did not end");
+    clocks(5);
+
     clocks(10);
     $display("%0d checks, %0d errors", checks, errors);
     if (errors == 0)
