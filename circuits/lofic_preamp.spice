@@ -56,8 +56,8 @@ xsw_xb inn XFER topb VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.
 * While both gates sit on IBP the outputs are stored here against IBP, so the latch
 * sees only the change of the differential output since that instant. AZO opens a
 * clock after XFER, so the charge XFER leaves on the gates is stored with the offset.
-xcap_op OUTP ampp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, ten times the latch input
-xcap_on OUTN ampn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, ten times the latch input
+xcap_op OUTP ampp sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, four times the latch input, small for the settling at the store
+xcap_on OUTN ampn sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, four times the latch input, small for the settling at the store
 xsw_azop OUTP AZO IBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low injection
 xsw_azon OUTN AZO IBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low injection
 
@@ -70,8 +70,8 @@ xsw_azb topb AZB IBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.
 * PARASITICS
 cbot_a bota VSS 30f $ MIM bottom plate to substrate, 5 % of CA
 cbot_b botb VSS 30f $ MIM bottom plate to substrate, 5 % of CB
-cbot_op ampp VSS 10f $ MIM bottom plate to substrate, 5 % of the store
-cbot_on ampn VSS 10f $ MIM bottom plate to substrate, 5 % of the store
+cbot_op ampp VSS 4f $ MIM bottom plate to substrate, 5 % of the store
+cbot_on ampn VSS 4f $ MIM bottom plate to substrate, 5 % of the store
 cwire_col COL VSS 10f
 cwire_inp inp VSS 5f
 cwire_inn inn VSS 5f

@@ -321,8 +321,9 @@ module lofic_ctrl #(
   // changes sign between the passes, as one that follows the capacitor does.
   // The pair's gates are cut from the held samples while they are taken, and join
   // them one clock before the latch. In the first phase's reset the gates sit on the
-  // clamp level through XFER; XFER opens first and AZO a clock later, so the offset
-  // that the store holds includes XFER's own charge.
+  // clamp level through XFER. XFER opens first and AZO a clock later, so the offset
+  // that the store holds includes XFER's own charge. Floating gates follow the
+  // preamp's settling, so the store is not moved later, where they float for longer.
   logic cap_b;     // the phase works on CB
   logic mode_on;   // the phase runs with the feedback on
   logic clear_b;   // CB's input is cleared during the first phase's reset

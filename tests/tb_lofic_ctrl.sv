@@ -139,8 +139,8 @@ module tb_lofic_ctrl;
           check(!RST && !LATCH, "sample opened with the reset or the latch");
       end
 
-      // The outputs are stored only while both inputs and both bottom plates sit on
-      // their clamps, and the store opens first.
+      // The outputs are stored only while both samples sit on their clamps, after the
+      // gates are cut from them.
       if (AZO)
         check(RST && AZA && AZB && SA && SB, "output store outside the clamps");
       if (azo_last && !AZO && BUSY)
