@@ -54,6 +54,29 @@ are low and kT/q is high. A DC sweep of the pair and its loads alone put the gai
 saturated at ss_cold. Wider pairs (75 and 100 um2) and narrower or wider cascodes changed
 the ff_hot figure by less than 1, so we kept the 50 um2 pair. The loads are now 800 kOhm.
 
+## Settling of the offset store
+
+In the run without mismatch and the first five fixed seeds at tt (build/sim-cal20-first)
+the passes landed at 6 and 6, 6 and 6, 8 and 5, 5 and 7, 5 and 6, and 5 and 7, with
+CAL_FAIL at 0 and no pass at a code end. The stored preamp output at AZO still drifted from decision to decision (4 to 75 mV
+in seed 1), and the preamp's output had not settled when AZO opened. Two causes showed
+in the waveforms: each decision starts with a step of about 160 mV on both gates, from
+the transfer level back to IBP, and with AZO closed each output carries the whole
+200 fF store, which gave 800 kOhm a time constant near 190 ns.
+
+- Attempt 2: XFER opened two clocks earlier and AZO three clocks later, after CB's clear.
+  The floating gates then followed the preamp's settling and moved by 2 to 4 mV between
+  XFER and AZO, and seed 1 went from passes 6 and 6 to 8 and 7. Reverted.
+- Attempt 3 (kept): the store capacitors went from 200 fF to 80 fF, which still passes
+  0.8 of the preamp's output to the latch. Seed 1 read passes 6 and 7, seed 2 8 and 5
+  as before, and the stored value stayed within 10 mV from the second decision on.
+
+Seed 2 shows what is left. At the latch inputs CMP changed between -34 mV and -16 mV,
+so the StrongARM's own offset is about -25 mV, which is about 1.2 mV at the pair after a
+gain of 22 (1 to 2 LSB near the best code). The StrongARM's cross-coupled devices are
+of minimum size (1 um by 0.15 um). A larger latch or more preamp gain is the next step;
+neither was tried in this cut.
+
 ## Controller vector
 
 XFER was first placed on bit 32 of the d_cosim output vector. The waveform then showed
@@ -73,6 +96,7 @@ Cal bench, no mismatch, 800 kOhm loads (build/sim-cal3):
 | ss_cold | 7 | 7 | 7 | 1.596 | -2.29, 1.95, 0.61, 0.37, 2.11, -1.97, -0.62, -0.38 |
 | ff_hot | 5 | 5 | 5 | 1.586 | -1.49, 1.66, -0.08, 1.08, 1.33, -1.72, 0.04, -1.10 |
 
-With 630 kOhm loads the codes and ratios were the same (build/sim-cal and
-build/sim-cal-corners). At ff_hot code 6 sits within 0.1 mV of the comparator's threshold,
-so both passes truncate to 5.
+These runs had the 200 fF store. With 630 kOhm loads the codes and ratios were the same
+(build/sim-cal and build/sim-cal-corners), and with the 80 fF store tt read passes 6 and 6
+and a ratio of 1.598 (build/sim-cal-t3). At ff_hot code 6 sits within 0.1 mV of the
+comparator's threshold, so both passes truncate to 5.
