@@ -77,6 +77,13 @@ gain of 22 (1 to 2 LSB near the best code). The StrongARM's cross-coupled device
 of minimum size (1 um by 0.15 um). A larger latch or more preamp gain is the next step;
 neither was tried in this cut.
 
+Over the 20 fixed seeds at tt with the 80 fF store (build/sim-cal20) CAL_FAIL stayed at 0
+in every seed, the passes lay between 4 and 8 and the published codes between 5 and 8,
+and the ratio's sigma over its mean was 0.56 %. Seeds 10 and 17, which had failed
+before, read passes 6 and 6 and 7 and 6. Seed 14 read 8 and 4 although CMP changed
+between -6 and -2 mV at its latch inputs, and the stored output of seed 8 still moved by
+47 mV over the search, so the store and the transfer keep a residual of their own.
+
 ## Controller vector
 
 XFER was first placed on bit 32 of the d_cosim output vector. The waveform then showed
