@@ -30,11 +30,14 @@ def show(value, digits=0):
 
 def rows(folders):
     for folder in folders:
-        for run in sorted(Path(folder).glob("spec/codes/*_sample_*"),
-                          key=lambda path: (path.name.split("_sample_")[0], int(path.name.rsplit("_", 1)[1]))):
-            corner, seed = run.name.split("_sample_")
+        # A folder without a sample number is the same corner without mismatch.
+        runs = [path for path in Path(folder).glob("spec/codes/*") if path.is_dir()]
+        for run in sorted(runs, key=lambda path: (path.name.split("_sample_")[0],
+                                                  int(path.name.partition("_sample_")[2] or 0))):
+            corner, _, seed = run.name.partition("_sample_")
+            seed = seed or "none"
             cal = values(run / "cal.log", CAL)
-            codes = values(run / "run.log", CODES)
+            codes = values(run / "command.log", CODES)
             passes = [cal["pass1_code"], cal["pass2_code"]]
             ends = any(code in (0, 15) for code in passes if code is not None)
             verdict = "void" if codes["code_error_lsb"] is None else "ok"
