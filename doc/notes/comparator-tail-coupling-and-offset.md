@@ -104,6 +104,8 @@ Cal bench, no mismatch, 800 kOhm loads (build/sim-cal3):
 | ff_hot | 5 | 5 | 5 | 1.586 | -1.49, 1.66, -0.08, 1.08, 1.33, -1.72, 0.04, -1.10 |
 
 These runs had the 200 fF store. With 630 kOhm loads the codes and ratios were the same
-(build/sim-cal and build/sim-cal-corners), and with the 80 fF store tt read passes 6 and 6
-and a ratio of 1.598 (build/sim-cal-t3). At ff_hot code 6 sits within 0.1 mV of the
-comparator's threshold, so both passes truncate to 5.
+(build/sim-cal and build/sim-cal-corners). With the 80 fF store the codes did not change:
+tt read passes 6 and 6 and a ratio of 1.598 (build/sim-cal20), ss_cold 7 and 7 and 1.596,
+and ff_hot 5 and 5 and 1.586 (build/sim-cal-final). The core bench puts the best code at
+6 (tt), 7 (ss_cold) and 6 (ff_hot). At ff_hot code 6 sits within 0.1 mV of the
+comparator's threshold, so both passes truncate to 5, one code from the best.
