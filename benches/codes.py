@@ -63,7 +63,7 @@ def main():
 
     # SEARCH
     cal = run("cal", BENCHES / "cal.sp", folder)
-    found = measure.logged_values(cal, ("code", "cal_fail", "ratio"))
+    found = measure.logged_values(cal, ("code", "cal_fail", "ratio", "pass1_code", "pass2_code"))
     if found["cal_fail"]:
         raise measure.MeasureError("the search raised CAL_FAIL")
     sar = int(round(found["code"]))
@@ -79,6 +79,10 @@ def main():
     print(f"best_ratio = {ratios[best]:.6g}")
     print(f"crossing_code = {max(below) if below else -1}")
     print(f"code_error_lsb = {abs(sar - best)}")
+    print(f"pass_error_lsb = {max(abs(int(round(found[name])) - best) for name in ('pass1_code', 'pass2_code'))}")
+    largest, rising = measure.code_steps(ratios)
+    print(f"largest_step_lsb = {largest:.6g}")
+    print(f"monotonic = {int(rising)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.6g}")
 
 
