@@ -13,30 +13,33 @@ xhd NGT FBENB VDDFB VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd
 
 * DIODE LOAD NG2
 * A stack in an isolated p-well tied to CSY, so A = sqrt((W1/L1)/(W2/L2)) with L2/W2
-* the sum of its squares. The base is 0.42 um wide and 10.4 um long, and the segments
-* are strings of 1, 2, 4 and 8 unit cells, 0.42 um wide and 0.6 um long, for about 1.1
-* squares a unit in effect. A runs from about 1.1 (code 0) to 1.4 (code 15), around the
-* 1.2 that a ratio of 1.60 needs with the series injector. NG2's gate sits on NGT, held
-* by the header, so its channel capacitance loads CSY: the minimum width keeps it small.
-* Each cell acts about 0.14 um shorter than drawn. Single segments of 1, 2, 4 and 8
-* units therefore weighed less than binary at the low end, and the step from code 7 to
-* 8 came out two LSB wide; strings of equal cells keep the weights binary.
-xs3_1 NGT NGT S3_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.25 as=0.13 pd=2.0 ps=1.0
-xs3_2 S3_1 NGT S3_2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs3_3 S3_2 NGT S3_3 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs3_4 S3_3 NGT S3_4 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs3_5 S3_4 NGT S3_5 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs3_6 S3_5 NGT S3_6 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs3_7 S3_6 NGT S3_7 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs3_8 S3_7 NGT N2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs2_1 N2 NGT S2_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs2_2 S2_1 NGT S2_2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs2_3 S2_2 NGT S2_3 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs2_4 S2_3 NGT N1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs1_1 N1 NGT S1_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs1_2 S1_1 NGT N0 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xs0_1 N0 NGT NB CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.6 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xbase NB NGT CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10.4 ad=0.13 as=0.25 pd=1.0 ps=2.0
+* the sum of its squares. The base is 0.42 um wide and 14.85 um long, and the segments
+* are strings of 1, 2, 4 and 8 unit cells of the minimum 0.42 x 0.5 um. The drawn core
+* carries wiring on CSX that these leaves do not show, and the base is sized for the
+* extracted core: there 1.60 falls at codes 4 to 11 over the corners, while the
+* schematic alone reads 1.70 to 1.79 at tt. The minimum cells keep the step near
+* 0.006 of ratio, and with it A at code 15 inside the headroom NG1 needs at cold
+* reset. NG2's gate sits on NGT, held by the header, so its channel capacitance loads
+* CSY: the minimum width keeps it small.
+* Each cell acts shorter than drawn. Single segments of 1, 2, 4 and 8 units
+* therefore weighed less than binary at the low end, and the step from code 7 to 8
+* came out two LSB wide; strings of equal cells keep the weights binary.
+xs3_1 NGT NGT S3_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.13 pd=2.0 ps=1.0
+xs3_2 S3_1 NGT S3_2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs3_3 S3_2 NGT S3_3 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs3_4 S3_3 NGT S3_4 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs3_5 S3_4 NGT S3_5 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs3_6 S3_5 NGT S3_6 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs3_7 S3_6 NGT S3_7 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs3_8 S3_7 NGT N2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs2_1 N2 NGT S2_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs2_2 S2_1 NGT S2_2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs2_3 S2_2 NGT S2_3 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs2_4 S2_3 NGT N1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs1_1 N1 NGT S1_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs1_2 S1_1 NGT N0 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xs0_1 N0 NGT NB CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
+xbase NB NGT CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=14.85 ad=0.13 as=0.25 pd=1.0 ps=2.0
 
 * SEGMENT BYPASSES
 * A high FE opens the bypass and inserts the segment. The top switch sees NGT, close to

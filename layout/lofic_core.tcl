@@ -24,24 +24,24 @@ set feedback {
 }
 # NG2 stack from CSY up to NGT; the base and cells share their diffusions
 set stack_low {
-  base n 0.42 10.4 U
-  s0_1 n 0.42 0.6  U
+  base n 0.42 14.85 U
+  s0_1 n 0.42 0.5  U
 }
 set stack_high {
-  s1_1 n 0.42 0.6  U
-  s1_2 n 0.42 0.6  U
-  s2_1 n 0.42 0.6  U
-  s2_2 n 0.42 0.6  U
-  s2_3 n 0.42 0.6  U
-  s2_4 n 0.42 0.6  U
-  s3_1 n 0.42 0.6  U
-  s3_2 n 0.42 0.6  U
-  s3_3 n 0.42 0.6  U
-  s3_4 n 0.42 0.6  U
-  s3_5 n 0.42 0.6  U
-  s3_6 n 0.42 0.6  U
-  s3_7 n 0.42 0.6  U
-  s3_8 n 0.42 0.6  U
+  s1_1 n 0.42 0.5  U
+  s1_2 n 0.42 0.5  U
+  s2_1 n 0.42 0.5  U
+  s2_2 n 0.42 0.5  U
+  s2_3 n 0.42 0.5  U
+  s2_4 n 0.42 0.5  U
+  s3_1 n 0.42 0.5  U
+  s3_2 n 0.42 0.5  U
+  s3_3 n 0.42 0.5  U
+  s3_4 n 0.42 0.5  U
+  s3_5 n 0.42 0.5  U
+  s3_6 n 0.42 0.5  U
+  s3_7 n 0.42 0.5  U
+  s3_8 n 0.42 0.5  U
 }
 # NMOS bypasses in the stack's well, from NB up to N2
 set bypass_n {
@@ -79,7 +79,7 @@ set unit 1.0
 set unit_gap_x 1.48
 set unit_gap_y 2.04
 set tab 0.7
-set m8_stub 8.0
+set m8_stub 11.4
 set strap_reach 1.08
 set csx_column 1
 # A is the 5-unit group, B the 8-unit group, D a shorted dummy; the outer ring is all
@@ -314,7 +314,13 @@ set fx0 [expr {$px1 + $island_space}]
 row $sink $shift $row1
 row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
 row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
-gaprow $bypass_p [expr {[ringx ycl R] + 0.145 + $driver_gap + 0.8}] $row1
+# The PMOS bypasses stand under the stack's nodes, so the row moves with the
+# stack's drawn length.
+set stack_length 0
+foreach {name kind w l orient} [concat $stack_low $stack_high] {
+  set stack_length [expr {$stack_length + $l}]
+}
+gaprow $bypass_p [expr {[ringx ycl R] + 0.145 + $driver_gap + $stack_length - 18.6}] $row1
 set inv_x0 [expr {[ringx p0 R] + 0.145 + $driver_gap}]
 
 # NG2 WELL
@@ -522,6 +528,10 @@ set ym [expr {($cy0 + $cy1) / 2.0}]
 hwire m4 $ym [expr {$cx1 - 0.1}] [expr {$xs + 0.19}] 1.0
 vwire m4 $xs [t CSX] [expr {$ym + 0.5}] 0.38
 
+# CSY on m3 under the way down, as under the hop from the array
+hwire m3 $ym [expr {$cx1 + 0.14}] [expr {$xs + 0.5}] 1.2
+vwire m3 $xs [expr {[t CSX] + 0.6}] [expr {$ym + 0.6}] 1.0
+
 foreach net [dict keys $drops] {
   set xs_net [dict get $drops $net]
   hwire m2 [t $net] [tcl::mathfunc::min {*}$xs_net] [tcl::mathfunc::max {*}$xs_net]
@@ -661,19 +671,18 @@ for {set j 0} {$j < $nrow} {incr j} {
   set topm$group $line_m
 }
 
-# dummy ring on m4: bottom row whole, top row in two halves either side of the CSX exit
+# dummy ring on m4: top and bottom rows whole, the right side open where CSX leaves
 set gap_x [expr {min([cell_x $csx_column], [cell_x [expr {$csx_column + 1}]]) + $unit + $unit_gap_x / 2.0}]
 set ytop [expr {[upper_y [expr {$nrow - 1}]] + 0.5}]
 set ybot [expr {[cell_y 0] + 0.5}]
 set xleft [expr {[cell_x [expr {$ncol - 1}]] + 0.5}]
 set xright [expr {[cell_x 0] + 0.5}]
+set exit_row [expr {$nrow / 2}]
 foreach y [list $ybot [expr {[upper_y 0] + 0.5}]] {hwire m4 $y $xleft $xright 0.8}
-foreach y [list [expr {[cell_y [expr {$nrow - 1}]] + 0.5}] $ytop] {
-  hwire m4 $y $xleft [expr {$gap_x - 0.8}] 0.8
-  hwire m4 $y [expr {$gap_x + 0.8}] $xright 0.8
-}
+foreach y [list [expr {[cell_y [expr {$nrow - 1}]] + 0.5}] $ytop] {hwire m4 $y $xleft $xright 0.8}
 vwire m4 $xleft $ybot $ytop 0.8
-vwire m4 $xright $ybot $ytop 0.8
+vwire m4 $xright $ybot [expr {[upper_y $exit_row] + 0.5}] 0.8
+vwire m4 $xright [expr {[cell_y [expr {$exit_row + 1}]] + 0.5}] $ytop 0.8
 for {set j 1} {$j < $nrow - 1} {incr j} {
   set kinds [lindex $pattern [expr {$nrow - 1 - $j}]]
   for {set i 1} {$i < $ncol - 1} {incr i} {
@@ -695,13 +704,17 @@ hwire m4 [expr {$yvss - 0.2}] $xvss $xright 0.5
 vwire m4 $xright [expr {$yvss - 0.2}] $ybot 0.8
 hwire m2 $yvss $xvss [tcl::mathfunc::max {*}$vss_x]
 
-# CSX: one m4 column between two array columns joins the straps and leaves through
-# the dummy ring at the top, then drops onto the top plate of CS.
-set yexit [expr {[upper_y [expr {$nrow - 1}]] + 2.0}]
-set xcs [expr {($cx0 + $cx1) / 2.0}]
-vwire m4 $gap_x [expr {[upper_y 1] + 0.3}] $yexit 0.5
-hwire m4 $yexit $gap_x $xcs 0.5
-vwire m4 $xcs $yexit [expr {$cy1 - 0.3}] 0.5
+# CSX: one m4 column between two array columns joins the straps. It leaves through
+# the right side of the ring between the middle row and the one above, and runs
+# straight onto the left edge of the CS top plate.
+set yhop [expr {([upper_y $exit_row] + $unit - 0.1 + [cell_y [expr {$exit_row + 1}]] - 0.64) / 2.0}]
+vwire m4 $gap_x [expr {[upper_y 1] + 0.3}] [expr {[upper_y [expr {$nrow - 2}]] + 0.9}] 0.5
+hwire m4 $yhop $gap_x [expr {$cx0 + 0.5}] 0.5
+
+# An m3 strip on CSY under the hop, joined to the CS bottom plate and 1.34 um clear of
+# the array's MIMs. CSY moves against CSX, so the hop's load on it adds to CS rather
+# than to the fixed load on CSX.
+hwire m3 $yhop [expr {$xright + 0.5 + 1.34}] [expr {$cx0 - 0.14}] 1.4
 
 # driver outputs and midpoints under the VSS line to the array's collecting lines
 foreach {x0 y0 xl top} [list \
@@ -716,8 +729,9 @@ foreach {x0 y0 xl top} [list \
   vwire m1 $xl $y0 $top 0.32
 }
 
-# The M8 bottom line runs on past its collector. The stub adds about 0.6 fF to the
-# 8-unit midpoint, which trims the extracted charge ratio back to 8:5.
+# The M8 bottom line runs on past its collector. The stub adds about 0.9 fF to the
+# 8-unit midpoint, which trims the extracted charge ratio back to 8:5; the CSX hop
+# passes closer to B8 than to B5 and needs the longer stub.
 hwire m2 [expr {$yvss - 3.5}] [expr {$xm8 - $m8_stub}] $xm8
 
 # OUTPUT
