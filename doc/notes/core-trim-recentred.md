@@ -80,7 +80,7 @@ All six curves are monotonic. At tt the codes read 1.566, 1.572, 1.577, 1.581, 1
 | Slowest strobe inside the range, ss_cold | 161.3 ns (18 strobes) | 172.7 ns (18) |
 | Slowest strobe inside the range, tt | 187.2 ns (16) | 206.9 ns (17) |
 | Slowest strobe inside the range, ff_hot | 211.9 ns (14) | 233.4 ns (15) |
-| Feedback-branch current at tt | not run | 17.71 nA |
+| Feedback-branch current at tt | 17.37 nA | 17.71 nA |
 | CSX wiring in total | 25.4 fF | 27.6 fF |
 | CSY wiring in total | 27.2 fF | 39.0 fF |
 | Area | 4475 um2 | 4430 um2 |
@@ -102,10 +102,22 @@ range is longer, as gm2 falls with A at NG1's fixed current.
 - NG1's margin at ss_cold, code 15, is 0.112 V, near the 0.1 V we hold.
 - The schematic without wiring now reads 1.696 to 1.794 at tt, so a bench that runs
   the leaves, not the extracted core, finds no code at 1.60.
+- The cal bench at tt on the extracted core raises CAL_FAIL. At the preamp input the
+  decisions of both passes read -0.6 to -1.0 mV and -1.3 to -1.5 mV: the two passes
+  should give opposite signs, so about -1.2 mV is offset, against about 0.05 mV a
+  code of signal. Both passes run to the ends of the range, every sample is the same,
+  and the controller keeps code 0. The closing check pair, at code 8, reads 1.582,
+  where the core bench reads 1.613.
+- The column harness still drives VFBS at 0.45 V and VINJ at 1.5 V, while the core
+  harness has used 0.1 V and 2.5 V since the replica moved to VFBS of 0.1 V. NG1's
+  margins above hold for the core bench; in the column NG1's source sits 0.35 V
+  higher, which the 0.112 V at ss_cold, code 15, cannot take.
 
 Figures: `make layout && signoff sim signoff/lofic.toml core settle --corner
 tt,ss_cold,ff_hot -j 2 --out build/sim-fb2`, `signoff sim crossings/lofic_crossings.toml
 core --corner ss_cold_low,ff_hot_lowv,ff_hot_high -j 2 --out build/x-fb2`, `signoff
-sim signoff/lofic.toml power --corner tt -j 1 --out build/sim-power`, the starting
-point in build/sim-base and build/x-base, and the capacitances summed from each run's
-netlists/lofic_core.spice.
+sim signoff/lofic.toml power --corner tt -j 1 --out build/sim-power`, `signoff sim
+signoff/lofic.toml cal --corner tt -j 2 --out build/sim-cal`, the starting point in
+build/sim-base, build/x-base and build/sim-power-base, and the capacitances summed from
+each run's netlists/lofic_core.spice. `signoff run signoff/lofic_core.toml -j 2`
+passes DRC, LVS and the settle row at ss_cold.
