@@ -528,7 +528,7 @@ set ym [expr {($cy0 + $cy1) / 2.0}]
 hwire m4 $ym [expr {$cx1 - 0.1}] [expr {$xs + 0.19}] 1.0
 vwire m4 $xs [t CSX] [expr {$ym + 0.5}] 0.38
 
-# CSY on m3 under the way down, as under the hop from the array
+# CSY strip under the way down to the mid track, as under the hop
 hwire m3 $ym [expr {$cx1 + 0.14}] [expr {$xs + 0.5}] 1.2
 vwire m3 $xs [expr {[t CSX] + 0.6}] [expr {$ym + 0.6}] 1.0
 
