@@ -95,7 +95,10 @@ range is longer, as gm2 falls with A at NG1's fixed current.
 ## Still open
 
 - The slowest strobe is over 200 ns at tt (206.9 ns) and at ff_hot (233.4 ns). The
-  specification's slow corner, ss_cold, meets it with 27 ns to spare.
+  specification's slow corner, ss_cold, meets it with 27 ns to spare. In copies of
+  the tt settle deck, taking the strips' 4.1 fF to VSS off CSY gives 197.7 ns, and
+  the old NG2 lengths give 199.5 ns; the added capacitance from CSX to CSY alone
+  costs nothing.
 - The window is tight. ff_hot_high first reaches 1.60 at code 4 and ss_cold_low at
   code 11, so each end of the 3 to 12 window has one code, about 0.006 of ratio, to
   spare.
