@@ -79,7 +79,7 @@ CROSSING_CORNERS := ss_cold,ss_cold_low,ff_hot_lowv,ff_hot_high
 CROSSING_BENCHES := core settle inl hcg noise cal
 
 crossings: $(COSIM) deps layout
-	$(SIGNOFF) sim crossings/lofic_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	$(SIGNOFF) sim crossings/lofic_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(BUILD)/crossings
 
 check: deps
