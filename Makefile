@@ -62,12 +62,18 @@ cal: $(COSIM) deps
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(RUN_CORNER) $(foreach item,$(AT),--at $(item))
 
 # LAYOUT
-# Magic draws the core from the script and writes the GDS; a Tcl error leaves no GDS.
-layout:
+# Magic draws the core from the script into a fresh folder, which then replaces the
+# old one, so runs that read the GDS never see it missing. A Tcl error leaves no GDS.
+layout: $(LAYOUT)/lofic_core.gds
+
+$(LAYOUT)/lofic_core.gds: layout/lofic_core.tcl
+	rm -rf $(LAYOUT).new
+	mkdir -p $(LAYOUT).new
+	LAYOUT_OUT=$(LAYOUT).new $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofic_core.tcl \
+		< /dev/null > $(LAYOUT).new/magic.log 2>&1
+	@test -s $(LAYOUT).new/lofic_core.gds || { tail -n 5 $(LAYOUT).new/magic.log >&2; exit 1; }
 	rm -rf $(LAYOUT)
-	mkdir -p $(LAYOUT)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofic_core.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
-	@test -s $(LAYOUT)/lofic_core.gds || { tail -n 5 $(LAYOUT)/magic.log >&2; exit 1; }
+	mv $(LAYOUT).new $(LAYOUT)
 
 extract: layout
 	$(SIGNOFF) extract signoff/lofic_core.toml lofic_core

@@ -90,8 +90,8 @@ First review
      - serious
      - The settle bench fills the range in ten strobe periods, the fastest that the
        datasheet allows.
-     - settle bench (``strobe_ns``, ten strobes, ss_cold)
-     - met on the schematic (136 ns); extracted figure listed in signoff/pending
+     - settle bench (``strobe_ns``, every strobe within 0.5 V of reset, ss_cold)
+     - met on the extracted core; see case 15 below
    * - 10
      - The feedback-off pass leaves the range if the on drop exceeds 0.31 V.
      - minor
@@ -142,16 +142,18 @@ Second review
      - serious
      - A configuration of kind analog with lofic_core as its drawn block holds
        settle_sg, settle_strobe and inl_stretch on the extracted netlist.
-     - not built: the core is not drawn yet
-     - listed in signoff/pending
+     - signoff/lofic_core.toml (DRC, LVS, ``settle_strobe_core``); lofic_core's layout
+       key in signoff/lofic.toml
+     - built; settle_sg and inl_stretch stay in signoff/lofic.toml on the extracted core
    * - 4
      - Preamp offset puts many parts outside 1 LSB, and the code row runs without
        mismatch.
      - serious
      - The search runs twice with CA and CB exchanging roles and with the order of the
        phases reversed, and averages the codes.
-     - codes bench at every corner; ratio_sigma (20 mismatch samples of cal)
-     - codes over mismatch seeds not run (CPU time); listed in signoff/pending
+     - codes bench at every corner; ratio_sigma (20 mismatch samples of cal); ``make
+       codes-mismatch`` (doc/codes_mismatch.rst)
+     - superseded by offset storage, case 12 below
 
 Found during the first cut
 --------------------------
@@ -186,29 +188,126 @@ Found during the first cut
        best (ss_cold 11 and 3, ff_hot 3 and 9), in opposite directions, so the code
        rests on the average and on about 3 codes of room to the code ends.
      - serious
-     - Open. The average gives the best code at every corner and the mismatch sigma
-       is 0.5 %, but a larger error would run a pass into a code end.
-     - cal bench (``decisions.dat``); codes bench; codes over mismatch seeds listed
+     - Closed by offset storage (case 12 below): each pass now lands within 1 code of
+       the best without mismatch.
+     - cal bench (``pass1_code``, ``pass2_code``); codes bench (``pass_error_lsb``)
    * - The step from code 7 to 8 was five LSB wide, because the bypass switches leave
        the short segments weaker than their length, and the averaged code fell 2 LSB
        from the best at ss_cold.
      - serious
-     - The eight-unit segment is drawn 4.0 um long, and the average of the two passes
-       rounds up.
-     - codes bench
+     - First fix: the eight-unit segment drawn 4.0 um long. Replaced by equal unit
+       cells and CMOS bypasses (case 14 below).
+     - core bench (``largest_step_lsb``, ``monotonic``)
    * - Overflow INL reads 7.2 % at ss_cold. NG1 and NG2 leave strong inversion at the
        bottom of the range at -40 C, and A falls.
      - serious
-     - Open after one attempt (doc/notes/inl-cold-moderate-inversion.md).
-     - inl bench; listed in signoff/pending
+     - The cause was the measurement window (case 19 below,
+       doc/notes/inl-window-took-in-reset.md).
+     - inl bench
    * - FD steps down by about 0.28 V when SG opens, so the HCG read starts low and can
        reach the column sink's compliance.
      - serious
-     - Open (doc/notes/hcg-sg-injection.md). The LCG reads are not affected.
-     - sim bench (``hcg_mv``)
+     - The level shifter's two outputs now come from one node, so SG and SGB switch
+       together (doc/notes/hcg-sg-injection.md).
+     - hcg bench (``hcg_sg_step_mv``)
    * - Turning the strobe off lets NG2's gate charge flow onto CSY, which lifts CSX by
        0.1 to 0.25 V between strobes.
      - minor
      - Open (doc/notes/strobe-off-charge-on-csy.md). The charge returns at the next
        strobe and at readout, which keep FBEN on, so reads are not affected.
      - settle bench (included in ``strobe_ns``)
+
+Review of the first column
+--------------------------
+
+The run folders of the first column were read at review, and one reviewer read the
+revised plan against the netlists by hand. Figures are from the runs named in each row,
+on the extracted core unless the row says otherwise, after trim where a code is
+involved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - In 2 of 20 seeds at tt the comparator never changed, the search raised CAL_FAIL
+       and CODE stayed 0, while the cal bench read its ratio from a check pair at code 8.
+     - fatal
+     - The check pair runs at the published code and the cal bench voids a run whose
+       check pair ran at another; the preamp stores its offset at the latch inputs before
+       each decision, and 0.72 of each drop at COL reaches the pair
+       (doc/notes/comparator-tail-coupling-and-offset.md).
+     - rows cal_fail and pass_at_end (20 seeds), cal_fail_corners; ``make
+       codes-mismatch``
+     - met on the schematic core in 20 seeds at tt; the sign-off run holds it on the
+       extracted core
+   * - 13
+     - A floating sampling capacitor keeps only a fraction of its drop, and driving both
+       bottom plates from one node compares the reset levels.
+     - serious
+     - Each bottom plate is held on its own 600 fF capacitor after its switch opens, and
+       the gates meet both samples at once through transfer switches.
+     - cal bench (``vpair*_mv`` at each decision)
+     - met
+   * - 14
+     - At ss_cold the code-to-ratio curve was not monotonic and two steps were about
+       three mean LSBs, because the PMOS bypasses lost their overdrive at cold.
+     - serious
+     - NG2 is a base plus strings of 1, 2, 4 and 8 equal unit cells; FE0 to FE2 bypass
+       through CMOS pairs (PMOS in an n-well on its upper terminal, NMOS in the stack's
+       p-well) (doc/notes/trim-steps-short-segments.md).
+     - rows trim_monotonic and trim_step (core bench), every corner;
+       doc/crossings.rst
+     - met
+   * - 15
+     - The settle bench never reached the bottom of the range at ss_cold, where NG1 sat
+       at its threshold and a strobe took 276 to 677 ns.
+     - serious
+     - Series-pair injector units with a junction on each midpoint, NG1 at 0.42 um wide,
+       a replica whose resistor sets NG1's overdrive at reset, VFBS at 0.1 V
+       (doc/notes/strobe-settling-bottom-of-range.md). The settle bench judges every
+       strobe within 0.5 V of reset and fails unless one lies in the last 50 mV.
+     - settle_strobe (signoff/lofic.toml) and settle_strobe_core (signoff/lofic_core.toml)
+       at ss_cold; doc/crossings.rst
+     - met at ss_cold; tt and ff_hot, which no row judges, are near 200 ns
+   * - 16
+     - More NG1 overdrive everywhere puts NG1 in triode at reset at ff, 105 C, 3.135 V,
+       and a low VFBS takes COL under the sink's floor at ss_cold.
+     - fatal as first planned
+     - The series injector lowers the A that NG2 needs; the replica holds NG1's
+       overdrive, not its current, near constant over temperature.
+     - rows ng1_saturated_code0 and ng1_saturated_code15 (core bench) at every corner;
+       doc/crossings.rst
+     - met; the tightest margin is ss_cold at code 15
+   * - 17
+     - Series-pair units leave each midpoint with no DC path and the operating point
+       singular.
+     - serious
+     - Each midpoint rests on the drain junction of an off PMOS in its driver's VINJ
+       well; the core bench prints ``mid5_dc`` and ``mid8_dc``.
+     - core bench
+     - met (midpoints at VINJ, 2.50 V)
+   * - 18
+     - Offset storage lengthens the search, which then aborts silently in the sim
+       bench's idle gap and outruns the cal deck.
+     - serious
+     - The search length (347 clocks) sits in benches/lofic_search.inc, checked against
+       the elaborated RTL; every window is 10 % longer; the cal deck voids a run whose
+       search ends outside its window (doc/notes/search-windows-from-clock-count.md).
+     - tests/test_lofic_ctrl.py; tests/tb_lofic_ctrl.sv (request in the last idle clock,
+       shortest idle gap 348 clocks); sim and cal benches
+     - met
+   * - 19
+     - The inl row's 7.15 % at ss_cold came from two samples inside the reset.
+     - serious (measurement)
+     - The window is the contiguous fall after the reset release, with a test case of a
+       dip inside the band before the ramp.
+     - tests/test_lofic_measure.py; inl bench
+     - met
+

@@ -10,36 +10,54 @@ extension ratio, to 1.60 from -40 C to 105 C. It runs at power-up and on a reque
 ## Block diagram
 
 ```
-                 VRST (lofic_vrst: NG1 replica)          VDDFB
-                   |                                       |  header (FBENB)
-  PD -TG- FD -SG(CMOS)- CSX ========CS 40 fF======== CSY <-- NG2 stack: base + 1,2,4,8 units,
-               |         |  |                        |       PMOS bypasses on FE0..FE3
-              SF        PRST +-- injector 5u + 8u     +-- NG1 -- FBEN switch -- VFBS 0.45 V
-               |              (bottoms VINJ -> 0)     +-- YCL clamp (FBOFF)
-              SEL
-               |
+          VRST (lofic_vrst: NG1 replica, resistor-set overdrive)   VDDFB
+            |                                                        |  header (FBENB)
+  PD -TG- FD -SG(CMOS)- CSX ========CS 40 fF======== CSY <-- NG2: base + strings of 1,2,4,8 unit cells,
+               |         |  |                        |       CMOS bypasses on FE0..FE2, PMOS on FE3
+              SF        PRST +-- injector 5 + 8 series-pair units
+               |              (bottoms VINJ -> 0, midpoints on a junction)
+              SEL                                     +-- NG1 -- FBEN switch -- VFBS 0.1 V
+               |                                      +-- YCL clamp (FBOFF)
   COL ---------+---- self-cascode sink (IBN)
    |
-   +-- SA -- CA 300 fF --+-- PMOS preamp (IBP) -- StrongARM + SR latch -- CMP --+
-   +-- SB -- CB 300 fF --+                                                       |
-                                                                                 v
+   +-- SA -- CA 600 fF (bottom held) --XFER--+
+   +-- SB -- CB 600 fF (bottom held) --XFER--+-- PMOS preamp (IBP) -- 80 fF offset store (AZO) --
+                                                  StrongARM + SR latch -- CMP --+
+                                                                                 |
   bench timing -> lofic_ctrl (SystemVerilog, 10 MHz) -> kit buf_2 -> lofic_levelshift -> pixel
 ```
 
 | Block | File | Contents |
 |---|---|---|
 | lofic_pixel | circuits/lofic_pixel.spice | TG, PMOS reset gate, CMOS SG, follower in an isolated well, SEL, CS |
-| lofic_feedback | circuits/lofic_feedback.spice | NG1 and its FBEN switch, NG2 stack with bypasses and header, YCL |
-| lofic_injector | circuits/lofic_injector.spice | 13 unit MIMs in a 5 and an 8 group, drivers on VINJ |
+| lofic_feedback | circuits/lofic_feedback.spice | NG1 and its FBEN switch, NG2 stack of equal cells with CMOS and PMOS bypasses, header, YCL |
+| lofic_injector | circuits/lofic_injector.spice | 13 units of two MIMs in series in a 5 and an 8 group, drivers on VINJ |
 | lofic_sink | circuits/lofic_sink.spice | self-cascode 2 uA column sink |
-| lofic_vrst | circuits/lofic_vrst.spice | NG1 replica that sets VRST, 0.5 pF decoupling |
-| lofic_preamp | circuits/lofic_preamp.spice | sampling and hold capacitors, clamps, PMOS pair with poly loads |
+| lofic_vrst | circuits/lofic_vrst.spice | twelve NG1 copies under a 115 kOhm poly resistor that set VRST, 0.5 pF decoupling |
+| lofic_preamp | circuits/lofic_preamp.spice | sampling capacitors with held bottom plates, transfer switches, PMOS pair, output offset store |
 | lofic_latch | circuits/lofic_latch.spice | StrongARM latch and SR latch (1.8 V) |
-| lofic_levelshift | circuits/lofic_levelshift.spice | 1.8 V to VDD2 shifter with a selectable low rail |
+| lofic_levelshift | circuits/lofic_levelshift.spice | 1.8 V to VDD2 shifter with a selectable low rail and matched OUT and OUTB |
 | lofic_core, lofic_column | circuits/lofic_core.spice, circuits/lofic_column.spice | .include levels above the leaves |
 | lofic_ctrl | rtl/lofic_ctrl.sv | calibration search and timing pass-through |
 
-The photodiode is a bench model (benches/lofic_pd.spice), outside the IP.
+The photodiode is a bench model (benches/lofic_pd.spice), outside the IP. The bench
+biases are VFBS = 0.1 V, VINJ = 2.5 V, VTGL = 1.1 V, IBN = 2 uA, IBP = 4 uA and
+IBR = 4 uA.
+
+## Drawn core
+
+lofic_core (pixel, feedback branch, injector and sink) is drawn by one Magic Tcl script,
+layout/lofic_core.tcl, and `make layout` writes build/layout/lofic_core.gds. The 5 and 8
+injector groups share a common centroid inside a ring of shorted dummies, NG1 sits
+beside the NG2 stack, and CS lies over the pixel's devices on metal 3 and 4. The
+replica stays at the column level. signoff/lofic.toml gives the core its layout key,
+so every bench that holds the core simulates its extracted netlist, and
+signoff/lofic_core.toml holds DRC, LVS and the strobe settling on the core alone.
+
+![lofic_core](doc/lofic_core.png)
+
+The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
+doc/lofic_core.png`. AREA_PLACEHOLDER
 
 ## Results
 
