@@ -411,21 +411,21 @@ def _settle_command(args):
     return lines
 
 
-def _cpu_command(args):
+def _read_text(path):
     try:
-        with open(args.file) as handle:
-            text = handle.read()
+        with open(path) as handle:
+            return handle.read()
     except OSError as error:
-        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+        raise MeasureError(f"{path}: cannot read: {error.strerror}") from None
+
+
+def _cpu_command(args):
+    text = _read_text(args.file)
     return [_figure("cpu_s", analysis_seconds(text))]
 
 
 def _noise_command(args):
-    try:
-        with open(args.file) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    text = _read_text(args.file)
     if "onoise_total" in text and re.search(r"(?m)^onoise_total\S* = -", text):
         raise MeasureError("a device contributes negative noise; .noise is not to be trusted here")
     values = logged_values(text, ("read_v", "c_on", "sf_gain", "csy_v"))
@@ -464,31 +464,19 @@ def _range_command(args):
 
 
 def _steps_command(args):
-    try:
-        with open(args.file) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    text = _read_text(args.file)
     largest, rising = code_steps(code_ratios(text))
     return [_figure("largest_step_lsb", largest), _figure("monotonic", int(rising))]
 
 
 def _hcg_command(args):
-    try:
-        with open(args.file) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    text = _read_text(args.file)
     figures = hcg_figures(hcg_points(text), args.electrons, args.spill)
     return [_figure(name, value) for name, value in figures.items()]
 
 
 def _passes_command(args):
-    try:
-        with open(args.file) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"{args.file}: cannot read: {error.strerror}") from None
+    text = _read_text(args.file)
     codes = logged_values(text, ("pass1_code", "pass2_code"))
     for name, code in codes.items():
         if code != int(code) or not 0 <= code <= 15:
