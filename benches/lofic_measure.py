@@ -347,15 +347,18 @@ def hcg_points(text):
 def hcg_figures(points, electrons_per_level, spill_limit_mv):
     """Conversion gain and INL over the photodiode's well, and FD's step at SG opening.
 
-    The well ends at the last exposure whose charge moved CSX by no more than the spill
-    limit over the dark one, so the fit sees only charge that stayed in the photodiode.
+    The photodiode's charge couples onto CSX in proportion, which the first exposure
+    shows. The well ends at the last exposure whose CSX moved by no more than the spill
+    limit beyond that coupling, so the fit sees only charge that stayed in the photodiode.
     """
     if not electrons_per_level > 0 or not spill_limit_mv > 0:
         raise MeasureError(f"electrons per level and the spill limit must be positive, "
                            f"got {electrons_per_level:g} and {spill_limit_mv:g}")
+    level0, _, move0, _ = points[0]
+    coupling = (points[1][2] - move0) / (points[1][0] - level0)
     inside = []
     for point in points:
-        if point[2] - points[0][2] > spill_limit_mv:
+        if point[2] - move0 - coupling * (point[0] - level0) > spill_limit_mv:
             break
         inside.append(point)
     if len(inside) < 3:

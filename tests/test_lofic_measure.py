@@ -645,6 +645,13 @@ def test_hcg_well_ends_at_the_spill():
     assert figures["hcg_inl_pct"] == pytest.approx(0, abs=1e-9)
 
 
+def test_hcg_coupling_is_not_spill():
+    # CSX follows the photodiode by 0.3 mV a level through coupling; charge spills only
+    # past level 6, 0.4 mV a level on top. The well must end at level 6, not at level 1.
+    points = [(level, 10.0 * level, 0.3 * level + 0.4 * max(level - 6, 0), -1.0) for level in range(10)]
+    assert lm.hcg_figures(points, 100, 0.1)["hcg_well_e"] == 600
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_hcg_worst_step_either_order(order):
     steps = [-2.0, 7.0, -9.0, 1.0][::order]
