@@ -53,12 +53,13 @@ vpgood pgood_n 0 pwl(0 0 {t_pgood} 0 {t_pgood+2n} 1)
 vpor rst_n_n 0 pwl(0 0 2.25u 0 2.252u 1)
 
 * LIGHT
-* 1.07 nA for 40 us fills the photodiode, then moves CSX about 0.28 V with the
-* feedback on and 0.45 V with it off. The bright exposure takes 5 nA for 10 us.
-iph pd 0 pwl(0 0 {39.05u+shift_early} 0 {39.052u+shift_early} 1.07n {79.05u+shift_early} 1.07n
+* 0.96 nA for 40 us fills the photodiode, then moves CSX about 0.22 V with the
+* feedback on and 0.36 V with it off at tt, so both passes stay inside the 0.5 V range at
+* every corner. The bright exposure takes 5 nA for 10 us.
+iph pd 0 pwl(0 0 {39.05u+shift_early} 0 {39.052u+shift_early} 0.96n {79.05u+shift_early} 0.96n
 + {79.052u+shift_early} 0 {116.45u+shift_late} 0 {116.452u+shift_late} 5n {126.45u+shift_late} 5n
-+ {126.452u+shift_late} 0 {141.05u+shift_late} 0 {141.052u+shift_late} 1.07n {181.05u+shift_late}
-+ 1.07n {181.052u+shift_late} 0)
++ {126.452u+shift_late} 0 {141.05u+shift_late} 0 {141.052u+shift_late} 0.96n {181.05u+shift_late}
++ 0.96n {181.052u+shift_late} 0)
 
 * NG1 COPY
 * The extracted core renumbers its devices, so NG1's vdsat is read from a bench copy of
@@ -165,6 +166,8 @@ meas tran col_low_off find v(col) at=$&t_low_off
 let ng1_margin_reset = csy_reset - ns1_reset - vdsat_reset
 let ng1_margin_low_on = csy_low_on - ns1_low_on - vdsat_low_on
 print ng1_margin_reset ng1_margin_low_on
+let off_swing_mv = (csx_reset - csx_low_off)*1e3
+print off_swing_mv
 meas tran fd_sg find v(xcol.xcore.fd) at=$&t_lcg_on_sig
 meas tran csx_sg find v(xcol.xcore.csx) at=$&t_lcg_on_sig
 let fd_csx_mv = (fd_sg - csx_sg)*1e3
