@@ -53,11 +53,11 @@ define check_range
 		|| { echo "VDD2=$(VDD2): the specification covers 3.135 to 3.465 V" >&2; exit 2; }
 endef
 
-sim: $(COSIM) deps
+sim: $(COSIM) deps layout
 	$(check_range)
 	$(SIGNOFF) sim $(CONFIG) sim --corner $(RUN_CORNER) $(foreach item,$(AT),--at $(item))
 
-cal: $(COSIM) deps
+cal: $(COSIM) deps layout
 	$(check_range)
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(RUN_CORNER) $(foreach item,$(AT),--at $(item))
 
@@ -103,7 +103,7 @@ SEEDS_CORNERS ?= 5
 JOBS          ?= 2
 MISMATCH      := $(BUILD)/codes-mismatch
 
-codes-mismatch: $(COSIM) deps
+codes-mismatch: $(COSIM) deps layout
 	rm -rf $(MISMATCH)
 	mkdir -p $(MISMATCH)
 	printf '%s\n' 'include = "$(CONFIG)"' '' '[[spec]]' 'name = "code_error_mismatch"' \

@@ -95,26 +95,31 @@ seconds for inl, settle, power and noise.
 ## Tools
 
 The project needs ngspice 45 with Verilator 5 (for d_cosim through `ngspice vlnggen`),
-Icarus Verilog, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
+Icarus Verilog, Magic, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run
-signoff/lofic.toml` judges the design. Only a last line of SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that every failing item is on the list in signoff/pending.
+signoff/lofic.toml` and `signoff run signoff/lofic_core.toml` judge the design. Only a
+last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
+on the list in signoff/pending.
 
 ## Set-up and use
 
 On a fresh machine two commands do all the set-up:
 
 ```
-make sim      # builds the controller and runs the whole column at the typical corner
+make sim      # builds the controller, draws the core and runs the whole column at the typical corner
 make check    # the unit tests (measurement code and the controller's own bench)
 ```
 
 `make sim CORNER=ss TEMP=-40 VDD2=3.135` runs another corner (CORNER is tt, ss or ff);
 a value outside the specification's ranges stops with an error before anything runs.
 `make cal CORNER=ff TEMP=105` runs the power-up calibration alone and prints the code
-and the trimmed ratio. `make build` builds the controller library for d_cosim.
-`bash .ci/run` runs what CI runs.
+and the trimmed ratio. `make layout` draws the core into build/layout, and `make
+extract` draws it and runs its LVS match into build/extracted; the benches of both
+configurations then simulate the extracted core. `make crossings` runs each block's
+shortest bench at the crossings (doc/crossings.rst), and `make codes-mismatch` the
+codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot
+(doc/codes_mismatch.rst). Both are too long for CI. `bash .ci/run` runs what CI runs.
 
-The targets `make extract`, `make model-check` and `make sweep-supply` are not built
-yet, and neither are the model, the logic bench, the reset test, the OpenROAD flow and
-the layout. signoff/pending lists them.
+The targets `make model-check` and `make sweep-supply` are not built yet, and neither
+are the model, the logic bench around it, the reset test and the OpenROAD flow.
+signoff/pending lists them.
