@@ -1,0 +1,167 @@
+Codes over mismatch seeds
+=========================
+
+``make codes-mismatch`` runs the codes bench over fixed mismatch seeds: the column's
+power-up search (transistors with the controller through d_cosim), then every code's
+injected ratio from the core bench with bench-driven controls, each seed against its
+own exhaustive best code. The core is the extracted netlist of layout/lofic_core.tcl;
+the comparator, shifters and replica are schematics. Every figure is after trim. The
+runs are too long for CI (about 7 CPU minutes a seed) and are recorded here, misses
+too. The mean LSB of the trim is about 0.006 in ratio at tt.
+
+tt, 20 seeds
+------------
+
+Figures from one ``make codes-mismatch`` run on 2026-12-20 on the netlists and layout
+of the commit that added this file. The ratio is the cal bench's check pair at the
+published code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Passes
+     - Code
+     - Best
+     - Error (LSB)
+     - Ratio
+   * - none
+     - 6, 6
+     - 6
+     - 6
+     - 0
+     - 1.5974
+   * - 1
+     - 6, 6
+     - 6
+     - 7
+     - 1
+     - 1.5956
+   * - 2
+     - 7, 3
+     - 5
+     - 6
+     - 1
+     - 1.5934
+   * - 3
+     - 7, 5
+     - 6
+     - 7
+     - 1
+     - 1.5999
+   * - 4
+     - 8, 7
+     - 8
+     - 7
+     - 1
+     - 1.6148
+   * - 5
+     - 2, 5
+     - 4
+     - 6
+     - 2
+     - 1.5874
+   * - 6
+     - 8, 7
+     - 8
+     - 6
+     - 2
+     - 1.6096
+   * - 7
+     - 6, 7
+     - 7
+     - 7
+     - 0
+     - 1.6033
+   * - 8
+     - 7, 6
+     - 7
+     - 6
+     - 1
+     - 1.6032
+   * - 9
+     - 8, 6
+     - 7
+     - 5
+     - 2
+     - 1.5987
+   * - 10
+     - 5, 5
+     - 5
+     - 7
+     - 2
+     - 1.5941
+   * - 11
+     - 6, 7
+     - 7
+     - 7
+     - 0
+     - 1.5994
+   * - 12
+     - 5, 6
+     - 6
+     - 6
+     - 0
+     - 1.5959
+   * - 13
+     - 5, 4
+     - 5
+     - 6
+     - 1
+     - 1.5939
+   * - 14
+     - 4, 5
+     - 5
+     - 8
+     - 3
+     - 1.5927
+   * - 15
+     - 8, 7
+     - 8
+     - 6
+     - 2
+     - 1.6098
+   * - 16
+     - 5, 5
+     - 5
+     - 6
+     - 1
+     - 1.5952
+   * - 17
+     - 4, 4
+     - 4
+     - 7
+     - 3
+     - 1.5882
+   * - 18
+     - 6, 7
+     - 7
+     - 7
+     - 0
+     - 1.6001
+   * - 19
+     - 6, 7
+     - 7
+     - 6
+     - 1
+     - 1.5990
+   * - 20
+     - 8, 4
+     - 6
+     - 6
+     - 0
+     - 1.5991
+
+Without mismatch the search finds the best code. Over the 20 seeds 7 codes lie more
+than 1 LSB from their own best (2 LSB in five, 3 LSB in seeds 14 and 17), and one pass
+reached code 2 (seed 5); no search raised CAL_FAIL and no pass reached a code end. The
+trimmed ratio stays within 1.587 to 1.615, so the miss costs at most 0.8 % of ratio
+against the 3 % sigma budget. The remaining error is the comparator's residual offset
+after output storage (the StrongARM latch's own offset divided by the preamp's gain,
+and unequal switch injection), against about 0.5 mV at the pair per LSB now that the
+re-centred trim has a finer LSB. It stays listed in signoff/pending.
+
+ss_cold and ff_hot, 5 seeds each
+--------------------------------
+
+CORNERS_PLACEHOLDER
