@@ -164,4 +164,91 @@ re-centred trim has a finer LSB. It stays listed in signoff/pending.
 ss_cold and ff_hot, 5 seeds each
 --------------------------------
 
-CORNERS_PLACEHOLDER
+The same run, at ss_cold and ff_hot. The run was stopped after three of the five
+ff_hot seeds to free the machine for the sign-off run, so seeds 4 and 5 at ff_hot were
+not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seed
+     - Passes
+     - Code
+     - Best
+     - Error (LSB)
+     - Ratio
+   * - ss_cold
+     - none
+     - 4, 4
+     - 4
+     - 5
+     - 1
+     - 1.5971
+   * - ss_cold
+     - 1
+     - 4, 4
+     - 4
+     - 4
+     - 0
+     - 1.5969
+   * - ss_cold
+     - 2
+     - 5, 1
+     - 3
+     - 5
+     - 2
+     - 1.5949
+   * - ss_cold
+     - 3
+     - 5, 2
+     - 4
+     - 6
+     - 2
+     - 1.6018
+   * - ss_cold
+     - 4
+     - 8, 7
+     - 8
+     - 5
+     - 3
+     - 1.6219
+   * - ss_cold
+     - 5
+     - 1, 6
+     - 4
+     - 5
+     - 1
+     - 1.5984
+   * - ff_hot
+     - none
+     - 8, 9
+     - 9
+     - 9
+     - 0
+     - 1.5996
+   * - ff_hot
+     - 1
+     - 9, 9
+     - 9
+     - 9
+     - 0
+     - 1.5969
+   * - ff_hot
+     - 2
+     - 11, 7
+     - 9
+     - 9
+     - 0
+     - 1.5994
+   * - ff_hot
+     - 3
+     - 10, 7
+     - 9
+     - 9
+     - 0
+     - 1.6010
+
+At ss_cold three of the five seeds miss by 2 or 3 LSB and one pass reached code 1; at
+ff_hot every seed lands on its best code. Without mismatch the ss_cold code is 1 LSB
+from the best, where codes 4 and 5 lie 0.002 on either side of 1.60.

@@ -57,40 +57,42 @@ signoff/lofic_core.toml holds DRC, LVS and the strobe settling on the core alone
 ![lofic_core](doc/lofic_core.png)
 
 The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
-doc/lofic_core.png`. AREA_PLACEHOLDER
+doc/lofic_core.png`. The drawn core takes 4430 um2 (signoff/lofic_core.toml, the
+layout of this commit).
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, in the whole `signoff run
-signoff/lofic.toml` made on 2026-12-20 from the sources of this commit. Its verdict was
-SIGNOFF OPEN: every failing row is listed in signoff/pending. No layout exists yet, so
-no figure is extracted. The ratios and the code error are after trim, since the sim,
-cal and codes benches run the calibration first. The inl, power and noise benches run
-at the fixed code 8 and the settle bench at code 15, with no calibration.
+Figures are from the extracted core (layout/lofic_core.tcl through Magic's extraction)
+with the column blocks as schematics, in single `signoff sim` runs of each bench made
+on 2026-12-20 from the netlists and layout of this commit, and in `make crossings` and
+`make codes-mismatch`. The cal, codes and sim benches calibrate first, so their figures
+are after trim; the inl and noise benches run at the fixed code 8 and the settle bench
+at code 15, before trim. The whole `signoff run` of both configurations in a fresh
+clone was started from this commit, but its report is not quoted here.
 
-| Row | Limit | Figure | Worst corner | Bench |
+| Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Extension ratio from photocharge, typical | 1.50 to 1.70 | 1.595 | tt | sim |
-| Extension ratio from photocharge, every corner | 1.50 to 1.70 | 1.593 to 1.599 | ss_cold | sim |
-| Extension ratio, injected charge, every corner | 1.50 to 1.70 | 1.596 to 1.602 | ss_cold | cal |
-| Mismatch sigma of the ratio over its mean, 20 fixed seeds | at most 3 % | 0.50 % | tt | cal |
-| Overflow INL over 0.5 V below reset | at most 3 % | 7.15 % (tt 0.13 %, ff_hot 0.07 %), not met | ss_cold | inl |
-| CSX settling after SG turns on | at most 1000 ns | 36 ns | ss_cold | settle |
-| CSX settling after each strobe | at most 200 ns | 136 ns | ss_cold | settle |
-| Calibration code against the exhaustive best | at most 1 LSB | 0 LSB | all three | codes |
-| Average feedback-branch current | at most 20 nA | 14.3 nA | tt | power |
-| LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 544 uV | ff_hot | noise |
-| Loop overshoot after a charge step, code 15 | at most 5 % | 0.002 % | tt | settle |
-| INL at typical (stretch, extracted) | at most 2 % | 0.13 % on the schematic | tt | inl |
+| Extension ratio after trim, injected charge | 1.50 to 1.70 | 1.597, 1.597, 1.600 (codes 6, 4, 9) | tt, ss_cold, ff_hot | `signoff sim ... cal` |
+| Mismatch sigma of the trimmed ratio over its mean, 20 fixed seeds | at most 3 % | 0.44 % | tt | `make codes-mismatch` (cal part) |
+| CAL_FAIL in any of the 20 seeds | none | none; no pass at a code end | tt | `make codes-mismatch` |
+| Code against the exhaustive best | at most 1 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot | `make codes-mismatch` (no mismatch) |
+| Overflow INL over 0.5 V below reset | at most 3 % | 0.11 % | ss_cold | `make crossings` |
+| CSX settling after SG turns on | at most 1000 ns | 38 ns | ss_cold | `make crossings` |
+| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 173 ns (18 strobes, the deepest 459 mV below reset) | ss_cold | `make crossings` |
+| Average feedback-branch current | at most 20 nA | 17.7 nA | tt | `signoff sim ... power` |
+| LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 465 uV | ss_cold at 105 C | `make crossings` |
+| Loop overshoot after a charge step, code 15 | at most 5 % | 0 % | ss_cold | `make crossings` |
+| Largest trim step, monotonic | at most 2 LSB (project) | 1.82 LSB, monotonic | ss_cold | `make crossings` |
+| NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
+| Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
 
-The codes found were 6 (tt), 7 (ss_cold) and 6 (ff_hot). A dark exposure after a
-shutter reset read 1.5 to 3.2 mV. The operating points of the headroom table are in
-doc/operating_points.rst, the findings of the design reviews in doc/design_review.rst,
-and the design failures met on the way in doc/notes/.
-
-The whole run took 23 minutes on 8 cores in a fresh clone. The benches' own CPU times
-per run were 3 to 4 minutes for cal and codes, about 15 minutes for sim, and under 12
-seconds for inl, settle, power and noise.
+The photocharge ratio of the whole column at tt read 1.649 against an injected ratio of
+1.597 in the sim bench before its exposures were made 10 % lighter; the gap is not
+explained yet (signoff/pending). Over the 20 seeds at tt seven codes lie 2 or 3 LSB
+from their own best (doc/codes_mismatch.rst). The crossings are in doc/crossings.rst,
+the findings of the design reviews in doc/design_review.rst, and the design failures
+met on the way in doc/notes/. doc/operating_points.rst holds the first column's
+operating points and is not redone for the drawn core yet.
 
 ## Tools
 
