@@ -1,6 +1,12 @@
 Operating points
 ================
 
+These figures belong to the first column (schematic leaves with estimated wire loads,
+VFBS 0.45 V, single-MIM injector units). They have not been taken again for the
+revised feedback branch and the drawn core; the sim bench prints the same points, and
+the core and settle benches print NG1's margins and the levels at the bottom of the
+range (doc/crossings.rst).
+
 These are the headroom points of the architecture, taken from the schematic with
 estimated wire loads, after trim, in one ``signoff run signoff/lofic.toml`` of the sim
 and settle benches. The sim bench reads them at the code that its power-up search found. Reset
