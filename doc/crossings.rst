@@ -93,6 +93,11 @@ the commit that added this file.
      - 24.2 uV/e, 1.88 %, 1872 e
      - 25.8 uV/e, 2.24 %, 2809 e
 
+At tt and ff_hot the core bench on the same extracted core (single ``signoff sim``
+runs of the core bench) reads codes 0 to 15 from 1.566 to 1.656 and from 1.545 to
+1.638, with largest steps of 1.63 and 1.54 LSB, monotonic, and NG1 margins at codes 0
+and 15 of 0.499 and 0.316 V (tt) and 0.729 and 0.542 V (ff_hot).
+
 Misses
 ------
 
