@@ -275,7 +275,8 @@ involved.
        strobe within 0.5 V of reset and fails unless one lies in the last 50 mV.
      - settle_strobe (signoff/lofic.toml) and settle_strobe_core (signoff/lofic_core.toml)
        at ss_cold; doc/crossings.rst
-     - met at ss_cold; tt and ff_hot, which no row judges, are near 200 ns
+     - met at ss_cold (173 ns); at tt (207 ns) and ff_hot (233 ns), which no row
+       judges, and at two crossings the slowest strobe exceeds 200 ns
    * - 16
      - More NG1 overdrive everywhere puts NG1 in triode at reset at ff, 105 C, 3.135 V,
        and a low VFBS takes COL under the sink's floor at ss_cold.
