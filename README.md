@@ -86,9 +86,13 @@ clone was started from this commit, but its report is not quoted here.
 | NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
 | Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
 
-The photocharge ratio of the whole column at tt read 1.649 against an injected ratio of
-1.597 in the sim bench before its exposures were made 10 % lighter; the gap is not
-explained yet (signoff/pending). Over the 20 seeds at tt seven codes lie 2 or 3 LSB
+In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
+ratio after trim reads 1.649, 1.642 and 1.661 at tt, ss_cold and ff_hot, inside the
+function rows' 1.50 to 1.70, against injected ratios of 1.597 to 1.600 in the same
+runs. The gap is not explained yet (signoff/pending). The feedback-off exposure ends
+316 to 403 mV below reset, and a dark exposure after a shutter reset reads 2.8 to
+2.9 mV. The sim bench takes 1745 to 1815 CPU seconds a corner on the extracted core.
+Over the 20 seeds at tt seven codes lie 2 or 3 LSB
 from their own best (doc/codes_mismatch.rst). The crossings are in doc/crossings.rst,
 the findings of the design reviews in doc/design_review.rst, and the design failures
 met on the way in doc/notes/. doc/operating_points.rst holds the first column's
