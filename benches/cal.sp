@@ -27,6 +27,8 @@ iph pd 0 0
 
 .tran 10n {t_stop}
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 save col busy cal_fail code3 code2 code1 code0 sa sb aza azb azo xcol.xcore.csx xcol.xcore.csy xcol.vrst
 + fe3 fe2 fe1 fe0 latch cmp xcol.outp xcol.outn xcol.xpre.inp xcol.xpre.inn xcol.xpre.ampp xcol.xpre.ampn
 + xcol.xpre.bota xcol.xpre.botb xcol.xpre.topa xcol.xpre.topb xcol.xpre.tail xfer

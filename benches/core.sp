@@ -24,6 +24,8 @@ xng1copy ng1d ng1g ng1s 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0
 
 .tran 10n 4u
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 let ratios = vector(16)
 let code = 0
 while code < 16

@@ -22,6 +22,8 @@ iph pd 0 pwl(0 0 1.5u 0 1.502u {level*0.2n} 5.5u {level*0.2n} 5.502u 0)
 
 .tran 5n 8u
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 save col xcore.fd xcore.csx pd
 let level = 0
 while level < 1.01

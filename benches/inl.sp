@@ -19,6 +19,8 @@ iph pd 0 pwl(0 0 1u 0 1.002u 3.8n)
 * while the reset is still on, and the level window would take those samples in.
 .tran 5n 30u 1.05u
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 save col xcore.csx
 run
 rusage time

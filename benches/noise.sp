@@ -19,6 +19,8 @@ rhold xcore.csx vrst 10g noisy=0
 iprobe 0 xcore.csx dc 0 ac 1
 
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 option klu=0
 op
 print v(xcore.csx) v(xcore.csy) v(vrst) v(col) v(xcore.ns1)

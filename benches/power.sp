@@ -17,6 +17,8 @@ iph pd 0 0
 
 .tran 2n 62u
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 save vddfb#branch xcore.csx xcore.csy
 run
 rusage time

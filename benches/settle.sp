@@ -50,6 +50,8 @@ ifd xcore.fd 0 pwl(0 0 2.2u 0 2.202u 10n 2.3u 10n 2.302u 0)
 
 .tran 1n 40.85u
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 save xcore.csx xcore.csy col fben
 run
 rusage time

@@ -71,6 +71,8 @@ xng1copy ng1d ng1g ng1s 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.5 ad=0.25 as=0
 
 .tran 10n {185.5u+shift_late}
 .control
+* One thread a run: the runs themselves go in parallel.
+set num_threads=1
 save col busy cal_fail code3 code2 code1 code0 sa sb aza azb xcol.xcore.csx xcol.xcore.csy
 + xcol.vrst xcol.xcore.ns1 xcol.xcore.fd
 + @m.xng1copy.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
