@@ -303,7 +303,9 @@ module lofic_column_model (
         bottom_b = v_col;
 
       // COMPARATOR
-      // Below the resolution the latch keeps its last decision.
+      // The held changes are signed, negative for a drop, so a larger drop on CA drives
+      // CMP low, as the cal bench's decisions do. Below the resolution the latch keeps its
+      // last decision.
       if (LATCH && !latch_q) begin
         v_pair = (XFER ? gain_share * (held_a - held_b) : 0.0) + offset;
         if (magnitude(v_pair) >= resolution)

@@ -85,6 +85,8 @@ clone was started from this commit, but its report is not quoted here.
 | Largest trim step, monotonic | at most 2 LSB (project) | 1.82 LSB, monotonic | ss_cold | `make crossings` |
 | NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
 | Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
+| Logic bench around the column model, failing cases | none | 1 of 35 (abort_t_rst) | | `signoff sim ... logic` |
+| Controller output bits unknown after reset | none | 0 | | `signoff sim ... reset` |
 
 In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
 ratio after trim reads 1.649, 1.642 and 1.661 at tt, ss_cold and ff_hot, inside the
@@ -126,6 +128,11 @@ shortest bench at the crossings (doc/crossings.rst), and `make codes-mismatch` t
 codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot
 (doc/codes_mismatch.rst). Both are too long for CI. `bash .ci/run` runs what CI runs.
 
+model/lofic_column_model.sv is the column's real-number model. The logic bench runs the
+controller around it in Verilator, and the reset test runs the controller alone in
+Icarus (doc/logic_bench.rst). When T_RST ends a search, the feedback-on reset that
+follows is cut short, and the logic bench counts that case as failed
+(doc/notes/fben-settle-lost-on-t-rst-abort.md).
+
 The targets `make model-check` and `make sweep-supply` are not built yet, and neither
-are the model, the logic bench around it, the reset test and the OpenROAD flow.
-signoff/pending lists them.
+is the OpenROAD flow. signoff/pending lists them.
