@@ -89,7 +89,7 @@ The offsets come from the 20 fixed seeds of the cal bench at tt: the largest off
 the pair that a decision shows is 1.19 mV (seed 20, first decision, high at -1.19 mV)
 on the positive side and 0.68 mV on the negative side.
 
-Figures: cases = 35, failures = 1, cpu_s = 64.6 (build/sim-logic).
+Figures: cases = 35, failures = 1, cpu_s = 61.2 (build/sim-logic).
 
 Reset test
 ----------
