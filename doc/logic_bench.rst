@@ -75,8 +75,8 @@ code it kept); every aborted one must leave the result alone and stay pending.
      - pass
    * - abort_idle, abort_t_rst
      - IDLE or T_RST falls in pass 1, pass 2 and the check pair
-     - abort_idle passes; abort_t_rst misses the feedback-on reset check twice
-       (doc/notes/fben-settle-lost-on-t-rst-abort.md)
+     - pass (abort_t_rst failed before the controller started a forcing at the hand-back,
+       doc/notes/fben-settle-lost-on-t-rst-abort.md)
    * - short_gap
      - idle gaps of half the search and of SEARCH_CLOCKS abort; SEARCH_CLOCKS + 1 finishes
      - pass
@@ -89,7 +89,8 @@ The offsets come from the 20 fixed seeds of the cal bench at tt: the largest off
 the pair that a decision shows is 1.19 mV (seed 20, first decision, high at -1.19 mV)
 on the positive side and 0.68 mV on the negative side.
 
-Figures: cases = 35, failures = 1, cpu_s = 61.2 (build/sim-logic).
+Figures: cases = 35, failures = 0, cpu_s = 64.5 (``signoff sim signoff/lofic.toml logic``,
+after the controller's fix). Before the fix: failures = 1 (abort_t_rst).
 
 Reset test
 ----------

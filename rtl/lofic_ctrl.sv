@@ -292,9 +292,10 @@ module lofic_ctrl #(
   logic                fben_next;
 
   // A change to feedback off ends the forcing at once, so FBEN is never on while YCL
-  // clamps CSY.
-  assign fb_start  = !T_FBOFF && T_RST;
-  assign pass_rst  = T_RST || (!T_FBOFF && fb_active && fb_count < FB_WIDTH'(FB_SETTLE));
+  // clamps CSY. A search that hands the pixel back starts a forcing at that edge, since
+  // the search's own reset may end there with T_RST already low.
+  assign fb_start  = !T_FBOFF && (T_RST || state != S_PASS);
+  assign pass_rst  = T_RST || (!T_FBOFF && (fb_active || state != S_PASS) && fb_count < FB_WIDTH'(FB_SETTLE));
   assign pass_fben = T_FBEN || fb_start || (!T_FBOFF && fb_active);
 
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -303,7 +304,7 @@ module lofic_ctrl #(
     else if (state_next != S_PASS || T_FBOFF)
       fb_active <= 1'b0;
     else
-      fb_active <= fb_start || (fb_active && pass_rst);
+      fb_active <= (fb_start || fb_active) && pass_rst;
   end
 
   always_ff @(posedge CLK or negedge RST_N) begin

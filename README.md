@@ -85,7 +85,7 @@ clone was started from this commit, but its report is not quoted here.
 | Largest trim step, monotonic | at most 2 LSB (project) | 1.82 LSB, monotonic | ss_cold | `make crossings` |
 | NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
 | Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
-| Logic bench around the column model, failing cases | none | 1 of 35 (abort_t_rst) | | `signoff sim ... logic` |
+| Logic bench around the column model, failing cases | none | 0 of 35 | | `signoff sim ... logic` |
 | Controller output bits unknown after reset | none | 0 | | `signoff sim ... reset` |
 
 In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
@@ -130,9 +130,7 @@ codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot
 
 model/lofic_column_model.sv is the column's real-number model. The logic bench runs the
 controller around it in Verilator, and the reset test runs the controller alone in
-Icarus (doc/logic_bench.rst). When T_RST ends a search, the feedback-on reset that
-follows is cut short, and the logic bench counts that case as failed
-(doc/notes/fben-settle-lost-on-t-rst-abort.md).
+Icarus (doc/logic_bench.rst).
 
 The targets `make model-check` and `make sweep-supply` are not built yet, and neither
 is the OpenROAD flow. signoff/pending lists them.

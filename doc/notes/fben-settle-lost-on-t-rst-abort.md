@@ -31,14 +31,20 @@ An abort by IDLE does not show it: the frame timing keeps T_RST high for a few c
 after IDLE falls, fb_start sets fb_active on the first pass-through clock, and the
 stretch holds RST until FBEN has settled (case abort_idle passes).
 
-## Status
+## Fix
 
-The controller is not changed in this work. The case stays in the bench and is counted,
-so logic.failures reads 1 of 35 cases. A fix has to act at the abort edge itself: RST
-must stay high and FBEN on from that edge until FBEN has been high for FB_SETTLE
-clocks, then FBEN must follow RST down one clock late, as for a short T_RST. Setting
-fb_active at the abort would come a clock too late, since pass_rst reads the registered
-fb_active. No fix was tried.
+The forcing now starts at the hand-back edge itself. While a search runs, fb_start and
+the stretch term of pass_rst also hold when the state is not idle, so on the edge where
+the search gives the pixel back RST stays high and FBEN on unless FBEN has already been
+high for FB_SETTLE clocks. fb_active is now set only while the stretched RST holds
+((fb_start or fb_active) and pass_rst), which is the old rule wherever T_RST is high
+and keeps the tail at one clock when the search's reset already ends settled.
 
-Figures: `signoff sim signoff/lofic.toml logic --out build/sim-logic`, cases = 35,
-failures = 1 (abort_t_rst, 2 of 6439 checks).
+| Attempt | abort_t_rst | Other cases |
+|---|---|---|
+| Controller unchanged | 2 of 6439 checks fail | pass |
+| Forcing started at the hand-back edge | pass | pass, and make check's controller bench passes |
+
+Figures: `signoff sim signoff/lofic.toml logic`, cases = 35, failures = 0 after the fix
+(failures = 1 before). The fault tests/faults/second_pass_polarity.patch still fails
+all 35 cases.
