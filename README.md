@@ -60,6 +60,24 @@ The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
 doc/lofic_core.png`. The drawn core takes 4430 um2 (signoff/lofic_core.toml, the
 layout of this commit).
 
+## Controller flow
+
+`python3 flow/run.py build/flow` runs the stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform sky130hd) on rtl/lofic_ctrl.sv, with every output under the folder
+it is given, and the flow bench of signoff/lofic.toml runs the same script in its own run
+folder. It prints the worst setup or hold slack over both corners after the final report,
+the routing DRC and antenna violations of the routed block, and the CPU seconds the flow
+took. A failed flow, a missing report or a line that does not parse stops it with an error
+and no figure.
+
+The flow repairs and reports two corners, ss at -40 C and 1.60 V and ff at -40 C and
+1.95 V, with a 5 % derate early and late. flow/constraint.sdc sets the 10 MHz clock and
+the port budgets against the mean clock arrival at the registers, and post_cts.tcl reads
+it again once the tree is built, ahead of the timing repair. CMP, PGOOD and CAL_REQ enter
+two-stage synchronisers, so their hold check is cut and their setup side is bounded at
+10 ns. The flow figures in Results are from one `signoff sim signoff/lofic.toml flow`
+run on 2026-12-21, which took 493 CPU seconds and 370 s of wall time on two threads.
+
 ## Results
 
 Figures are from the extracted core (layout/lofic_core.tcl through Magic's extraction)
@@ -85,6 +103,8 @@ clone was started from this commit, but its report is not quoted here.
 | Largest trim step, monotonic | at most 2 LSB (project) | 1.82 LSB, monotonic | ss_cold | `make crossings` |
 | NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
 | Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
+| Worst setup or hold slack of the routed controller, 5 % derate | at least 0 ns | 0.101 ns (hold, ff) | flow's ss and ff corners | `signoff sim ... flow` |
+| Routing DRC and antenna violations of the routed controller | none | none | | `signoff sim ... flow` |
 
 In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
 ratio after trim reads 1.649, 1.642 and 1.661 at tt, ss_cold and ff_hot, inside the
@@ -102,7 +122,8 @@ operating points and is not redone for the drawn core yet.
 
 The project needs ngspice 45 with Verilator 5 (for d_cosim through `ngspice vlnggen`),
 Icarus Verilog, Magic, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD and Yosys) for the
+controller's flow, and `signoff`, the sign-off command of this machine. `signoff run
 signoff/lofic.toml` and `signoff run signoff/lofic_core.toml` judge the design. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the list in signoff/pending.
@@ -127,5 +148,4 @@ codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot
 (doc/codes_mismatch.rst). Both are too long for CI. `bash .ci/run` runs what CI runs.
 
 The targets `make model-check` and `make sweep-supply` are not built yet, and neither
-are the model, the logic bench around it, the reset test and the OpenROAD flow.
-signoff/pending lists them.
+are the model, the logic bench around it and the reset test. signoff/pending lists them.
