@@ -76,7 +76,7 @@ the port budgets against the mean clock arrival at the registers, and post_cts.t
 it again once the tree is built, ahead of the timing repair. CMP, PGOOD and CAL_REQ enter
 two-stage synchronisers, so their hold check is cut and their setup side is bounded at
 10 ns. The flow figures in Results are from one `signoff sim signoff/lofic.toml flow`
-run on 2026-12-21, which took 493 CPU seconds and 370 s of wall time on two threads.
+run on 2026-12-21, which took 502 CPU seconds and 358 s of wall time on two threads.
 
 ## Results
 
