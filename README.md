@@ -60,6 +60,24 @@ The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
 doc/lofic_core.png`. The drawn core takes 4430 um2 (signoff/lofic_core.toml, the
 layout of this commit).
 
+## Controller flow
+
+`python3 flow/run.py build/flow` runs the stock OpenROAD flow (OpenROAD-flow-scripts in
+`$FLOW_HOME`, platform sky130hd) on rtl/lofic_ctrl.sv, with every output under the folder
+it is given, and the flow bench of signoff/lofic.toml runs the same script in its own run
+folder. It prints the worst setup or hold slack over both corners after the final report,
+the routing DRC and antenna violations of the routed block, and the CPU seconds the flow
+took. A failed flow, a missing report or a line that does not parse stops it with an error
+and no figure.
+
+The flow repairs and reports two corners, ss at -40 C and 1.60 V and ff at -40 C and
+1.95 V, with a 5 % derate early and late. flow/constraint.sdc sets the 10 MHz clock and
+the port budgets against the mean clock arrival at the registers, and post_cts.tcl reads
+it again once the tree is built, ahead of the timing repair. CMP, PGOOD and CAL_REQ enter
+two-stage synchronisers, so their hold check is cut and their setup side is bounded at
+10 ns. The flow figures in Results are from one `signoff sim signoff/lofic.toml flow`
+run on 2026-12-21, which took 502 CPU seconds and 358 s of wall time on two threads.
+
 ## Results
 
 Figures are from the extracted core (layout/lofic_core.tcl through Magic's extraction)
@@ -87,6 +105,8 @@ clone was started from this commit, but its report is not quoted here.
 | Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
 | Logic bench around the column model, failing cases | none | 0 of 35 | | `signoff sim ... logic` |
 | Controller output bits unknown after reset | none | 0 | | `signoff sim ... reset` |
+| Worst setup or hold slack of the routed controller, 5 % derate | at least 0 ns | 0.101 ns (hold, ff) | flow's ss and ff corners | `signoff sim ... flow` |
+| Routing DRC and antenna violations of the routed controller | none | none | | `signoff sim ... flow` |
 
 In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
 ratio after trim reads 1.649, 1.642 and 1.661 at tt, ss_cold and ff_hot, inside the
@@ -104,7 +124,8 @@ operating points and is not redone for the drawn core yet.
 
 The project needs ngspice 45 with Verilator 5 (for d_cosim through `ngspice vlnggen`),
 Icarus Verilog, Magic, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD and Yosys) for the
+controller's flow, and `signoff`, the sign-off command of this machine. `signoff run
 signoff/lofic.toml` and `signoff run signoff/lofic_core.toml` judge the design. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the list in signoff/pending.
@@ -133,4 +154,4 @@ controller around it in Verilator, and the reset test runs the controller alone 
 Icarus (doc/logic_bench.rst).
 
 The targets `make model-check` and `make sweep-supply` are not built yet, and neither
-is the OpenROAD flow. signoff/pending lists them.
+is the model bench. signoff/pending lists them.
