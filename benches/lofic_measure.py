@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import argparse
+import collections
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -302,6 +304,269 @@ def lcg_noise_uv(read_v, c_on, gain, csy_v, cs, temp_c):
     return parts
 
 
+# FULLY-ON SWITCHES
+
+# Its channel thermal noise in .noise is wrong at Vds = 0.
+KIT_NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+CORE_CELL = "lofic_core"
+
+# Gate and the two channel nets of each switch, as the noise deck names them. The deck's
+# source isw_NAME sits across the same two nets. The bench's code 8 turns the three
+# lower NG2 bypasses on.
+SWITCHES = {
+    "sel": ("sel", "xcore.xpix.sfs", "col"),
+    "fben": ("fben", "xcore.ns1", "vfbs"),
+    "sg": ("sg", "xcore.fd", "xcore.csx"),
+    "bypass0": ("xcore.xfb.feb0", "xcore.xfb.n0", "xcore.xfb.nb"),
+    "bypass1": ("xcore.xfb.feb1", "xcore.xfb.n1", "xcore.xfb.n0"),
+    "bypass2": ("xcore.xfb.feb2", "xcore.xfb.n2", "xcore.xfb.n1"),
+}
+
+# ngspice's floor on a logarithm, and the slopes within which its noise integration
+# takes a density as flat or as 1/f
+NOISE_MIN_LOG = 1e-38
+NOISE_FLAT_SLOPE = 1e-10
+
+
+Transistor = collections.namedtuple("Transistor", "device model drain gate source")
+
+
+def spice_statements(text):
+    """Statements of a SPICE text in lower case: continuations joined, comments and control blocks left out."""
+    statements, control = [], False
+    for raw in text.splitlines():
+        line = re.split(r"\s\$", raw, maxsplit=1)[0].strip().lower()
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif control or not line or line.startswith("*"):
+            continue
+        elif line.startswith("+"):
+            if not statements:
+                raise MeasureError(f"continuation line with nothing to continue: {raw.strip()!r}")
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line)
+    return statements
+
+
+def subcircuits(statements):
+    """{name: (ports, body)} of the .subckt blocks, and the statements outside them.
+
+    ngspice keeps the first definition of a subcircuit, and so does this.
+    """
+    cells, top, current = {}, [], None
+    for statement in statements:
+        words = statement.split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MeasureError(f"misplaced {statement!r}")
+            current = (words[1], [word for word in words[2:] if "=" not in word and not word.endswith(":")], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            cells.setdefault(current[0], current[1:])
+            current = None
+        elif current is not None:
+            current[2].append(words)
+        else:
+            top.append(words)
+    if current is not None:
+        raise MeasureError(f".subckt {current[0]} has no .ends")
+    return cells, top
+
+
+def _nets_and_cell(words):
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) < 2:
+        raise MeasureError(f"garbled instance {' '.join(words)!r}")
+    return plain[:-1], plain[-1]
+
+
+def core_transistors(deck, netlist, cell=CORE_CELL):
+    """Every kit transistor under the deck's one instance of cell, its nets named from the top."""
+    cells, top = subcircuits(netlist + deck)
+    if cell not in cells:
+        raise MeasureError(f"the netlist defines no {cell}")
+    instances = [words for words in top if words[0].startswith("x") and _nets_and_cell(words)[1] == cell]
+    if len(instances) != 1:
+        raise MeasureError(f"the deck holds {len(instances)} instances of {cell}, not one")
+
+    found = []
+
+    def expand(name, path, nets):
+        ports, body = cells[name]
+        if len(ports) != len(nets):
+            raise MeasureError(f"{path} gives {len(nets)} nets to the {len(ports)} ports of {name}")
+        outer = dict(zip(ports, nets))
+
+        def net(local):
+            return "0" if local in ("0", "gnd") else outer.get(local, f"{path}.{local}")
+
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            inner, target = _nets_and_cell(words)
+            child = f"{path}.{words[0]}"
+            if target in cells:
+                expand(target, child, [net(each) for each in inner])
+            elif target.startswith("sky130_fd_pr__") and "fet_" in target:
+                if len(inner) != 4:
+                    raise MeasureError(f"{child} has {len(inner)} terminals, not drain, gate, source and body")
+                drain, gate, source, _ = map(net, inner)
+                found.append(Transistor(f"m.{child}.m{target}", target, drain, gate, source))
+
+    nets, _ = _nets_and_cell(instances[0])
+    expand(cell, instances[0][0], nets)
+    return found
+
+
+def net_key(name):
+    """One name for a net in the schematic and in the extracted core.
+
+    The schematic's xcore.xpix.sfs is xcore.xpix_sfs in the extracted core, and an
+    RC extraction names a net's further pieces NAME__k.
+    """
+    return re.sub(r"__\w*$", "", name.lower().replace(".", "_"))
+
+
+def find_switches(transistors, switches=SWITCHES):
+    """{name: transistor} of each switch, found by its gate and channel nets exactly once."""
+    found = {}
+    for name, (gate, one, other) in switches.items():
+        channel = {net_key(one), net_key(other)}
+        hits = [each for each in transistors
+                if net_key(each.gate) == net_key(gate) and {net_key(each.drain), net_key(each.source)} == channel]
+        if len(hits) != 1:
+            raise MeasureError(f"switch {name} (gate {gate}, channel {one} to {other}) "
+                               f"is in the netlist {len(hits)} times, not once")
+        if hits[0].model != KIT_NFET:
+            raise MeasureError(f"switch {name} is a {hits[0].model}, not the kit's {KIT_NFET}")
+        found[name] = hits[0]
+    return found
+
+
+def check_probes(deck, switches=SWITCHES):
+    """The deck's isw_NAME sources must stand across the channels of the listed switches, one each."""
+    probes = {}
+    for words in map(str.split, deck):
+        if words[0].startswith("isw_"):
+            if len(words) < 3 or words[0][4:] in probes:
+                raise MeasureError(f"garbled or repeated probe source {' '.join(words)!r}")
+            probes[words[0][4:]] = words[1:3]
+    if missing := sorted(set(switches) - set(probes)):
+        raise MeasureError(f"the deck has no probe source for {', '.join(missing)}")
+    if extra := sorted(set(probes) - set(switches)):
+        raise MeasureError(f"the deck probes {', '.join(extra)}, which the switch list does not hold")
+    for name, (_, one, other) in switches.items():
+        if {net_key(net) for net in probes[name]} != {net_key(one), net_key(other)}:
+            raise MeasureError(f"isw_{name} sits across {' and '.join(probes[name])}, not {one} and {other}")
+
+
+def show_values(text, parameter):
+    """{device: value} of one parameter in an ngspice `show` listing written with altshow set."""
+    values, device = {}, None
+    for line in text.splitlines():
+        if re.fullmatch(r"\S+:", line):
+            device = line[:-1].lower()
+            continue
+        words = line.split()
+        if device is None or len(words) != 2 or words[0] != parameter:
+            continue
+        if device in values:
+            raise MeasureError(f"{device} lists {parameter} twice")
+        try:
+            values[device] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"garbled {parameter} of {device}: {words[1]!r}") from None
+    return values
+
+
+def noise_blocks(text, markers):
+    """{marker: (its value, {name: value})} of the onoise lines printed after each marker.
+
+    The deck prints each noise run's total under a marker name and then every part of
+    that run, so the parts of a run are the onoise lines up to the next marker.
+    """
+    blocks, parts = {}, None
+    for line in text.splitlines():
+        name, equals, rest = line.partition("=")
+        name = name.strip()
+        if not equals or not (name in markers or name.startswith("onoise_total")):
+            continue
+        try:
+            value = float(rest.split()[0])
+        except (ValueError, IndexError):
+            raise MeasureError(f"garbled value in {line.strip()!r}") from None
+        if name in markers:
+            # `print all` repeats the marker among its own run's parts.
+            if name in blocks and blocks[name][1] is parts and blocks[name][0] == value:
+                continue
+            if name in blocks:
+                raise MeasureError(f"{name} is printed for two noise runs")
+            parts = {}
+            blocks[name] = (value, parts)
+        elif parts is None:
+            raise MeasureError(f"{name} is printed before any of {', '.join(markers)}")
+        elif name in parts:
+            raise MeasureError(f"{name} is printed twice in one noise run")
+        else:
+            parts[name] = value
+    for marker in markers:
+        if marker not in blocks:
+            raise MeasureError(f"the log has no value for {marker}")
+        value, parts = blocks[marker]
+        if "onoise_total" not in parts:
+            raise MeasureError(f"the log lists no parts after {marker}")
+        if not math.isclose(parts["onoise_total"], value, rel_tol=1e-9):
+            raise MeasureError(f"{marker} = {value:g} is not the onoise_total {parts['onoise_total']:g} printed after it")
+    return blocks
+
+
+def noise_integral(frequency, density):
+    """Integral of a spectral density, a power law between points as in ngspice's .noise."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise MeasureError("a density needs at least 2 points, one for each frequency")
+    if not np.all(frequency > 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and rise")
+    if np.any(density < 0):
+        raise MeasureError("a density must not be negative")
+    total = 0.0
+    for k in range(1, len(frequency)):
+        last_ln_f, ln_f = math.log(frequency[k - 1]), math.log(frequency[k])
+        last_ln_d = math.log(max(density[k - 1], NOISE_MIN_LOG))
+        ln_d = math.log(max(density[k], NOISE_MIN_LOG))
+        exponent = (ln_d - last_ln_d) / (ln_f - last_ln_f)
+        if abs(exponent) < NOISE_FLAT_SLOPE:
+            total += density[k] * (frequency[k] - frequency[k - 1])
+            continue
+        scale = math.exp(ln_d - exponent * ln_f)
+        exponent += 1
+        if abs(exponent) < NOISE_FLAT_SLOPE:
+            total += scale * (ln_f - last_ln_f)
+        else:
+            total += scale * (math.exp(exponent * ln_f) - math.exp(exponent * last_ln_f)) / exponent
+    return total
+
+
+def channel_noise_v2(gds, frequency, transfer, temp_c):
+    """4kT gds of a channel at Vds = 0 through its transfer in V/A, integrated, in V^2."""
+    if not (math.isfinite(gds) and gds > 0):
+        raise MeasureError(f"gds {gds:g} S must be positive")
+    kelvin = temp_c + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise MeasureError(f"temperature {temp_c:g} C is below absolute zero")
+    transfer = np.asarray(transfer, dtype=float)
+    return 4 * BOLTZMANN * kelvin * gds * noise_integral(frequency, transfer * transfer)
+
+
+def signed_root(power):
+    return math.copysign(math.sqrt(abs(power)), power)
+
+
 def code_ratios(text):
     """{code: ratio} from the `code_ratio = CODE RATIO` lines of the core deck's log."""
     ratios = {}
@@ -428,12 +693,55 @@ def _cpu_command(args):
 
 
 def _noise_command(args):
-    text = _read_text(args.file)
-    if "onoise_total" in text and re.search(r"(?m)^onoise_total\S* = -", text):
-        raise MeasureError("a device contributes negative noise; .noise is not to be trusted here")
-    values = logged_values(text, ("read_v", "c_on", "sf_gain", "csy_v"))
-    parts = lcg_noise_uv(values["read_v"], values["c_on"], values["sf_gain"], values["csy_v"], args.cs, args.temp)
-    return [_figure(name, value) for name, value in parts.items()]
+    folder = Path(args.folder)
+    log = _read_text(folder / "run.log")
+    deck = spice_statements(_read_text(folder / "run.sp"))
+    switches = find_switches(core_transistors(deck, spice_statements(_read_text(folder / "cells.spice"))))
+    check_probes(deck)
+    gds = show_values(_read_text(folder / "op_gds.txt"), "gds")
+    values = logged_values(log, ("c_on", "sf_gain", "csy_v2"))
+    blocks = noise_blocks(log, ("read_v2", "csy_v2"))
+    total, read_parts = blocks["read_v2"]
+
+    # SWITCH PARTS
+    # Each switch's channel part (.id) gives way to 4kT gds through the deck's probe;
+    # its drain, source, body and flicker parts stay as the kit gives them.
+    lines, kit_sum, thermal_sum, grid = [], 0.0, 0.0, None
+    for name, switch in switches.items():
+        if switch.device not in gds:
+            raise MeasureError(f"op_gds.txt has no gds for {switch.device} (switch {name})")
+        kit = read_parts.get(f"onoise_total.{switch.device}.id")
+        if kit is None:
+            raise MeasureError(f"the read noise lists no channel part for {switch.device} (switch {name})")
+        if not math.isfinite(kit):
+            raise MeasureError(f"the channel part of switch {name} is not finite")
+        frequency, (transfer,) = read_wrdata(folder / f"transfer_{name}.dat", 1)
+        if grid is not None and not np.array_equal(frequency, grid):
+            raise MeasureError(f"transfer_{name}.dat has another frequency grid than the other switches")
+        grid = frequency
+        thermal = channel_noise_v2(gds[switch.device], frequency, transfer, args.temp)
+        kit_sum += kit
+        thermal_sum += thermal
+        lines += [_figure(f"{name}_ron_ohm", 1 / gds[switch.device]),
+                  _figure(f"{name}_kit_uv", signed_root(kit) * 1e6),
+                  _figure(f"{name}_4ktr_uv", math.sqrt(thermal) * 1e6)]
+
+    # NEGATIVE PARTS
+    replaced = {f"onoise_total.{switch.device}{suffix}" for switch in switches.values() for suffix in ("", ".id")}
+    bad = [part for part, value in read_parts.items()
+           if part not in replaced and part != "onoise_total" and not (math.isfinite(value) and value >= 0)]
+    bad += [part for part, value in blocks["csy_v2"][1].items() if not (math.isfinite(value) and value >= 0)]
+    if bad:
+        raise MeasureError(f"negative or non-finite noise parts, .noise is not to be trusted here: {', '.join(bad)}")
+    read_v2 = total - kit_sum + thermal_sum
+    if not read_v2 > 0:
+        raise MeasureError(f"the read noise with the switches replaced is {read_v2:g} V^2, not positive")
+
+    parts = lcg_noise_uv(math.sqrt(read_v2), values["c_on"], values["sf_gain"], math.sqrt(values["csy_v2"]),
+                         args.cs, args.temp)
+    kit_lcg = total * 1e12 + parts["reset_uv"] ** 2 + parts["bottom_uv"] ** 2
+    lines += [_figure("read_kit_uv", signed_root(total) * 1e6), _figure("lcg_kit_uv", signed_root(kit_lcg))]
+    return lines + [_figure(name, value) for name, value in parts.items()]
 
 
 def _strobes_command(args):
@@ -534,8 +842,9 @@ def _parser():
     cpu.add_argument("file")
     cpu.set_defaults(run=_cpu_command)
 
-    noise = commands.add_parser("noise", help="LCG noise parts from the noise deck's log")
-    noise.add_argument("file")
+    noise = commands.add_parser("noise", help="LCG noise parts, the fully-on switches at 4kT/R_on")
+    noise.add_argument("folder", help="the noise deck's run folder: run.log, run.sp, cells.spice, op_gds.txt, "
+                                      "transfer_*.dat")
     noise.add_argument("--temp", type=float, required=True, help="simulation temperature, C")
     noise.add_argument("--cs", type=float, required=True, help="LOFIC capacitor, F")
     noise.set_defaults(run=_noise_command)

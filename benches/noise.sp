@@ -18,17 +18,47 @@ iph pd 0 0
 rhold xcore.csx vrst 10g noisy=0
 iprobe 0 xcore.csx dc 0 ac 1
 
+* SWITCH PROBES
+* One AC source across each fully-on NMOS switch, off during the noise runs. The kit
+* gives these channels wrong thermal noise at Vds = 0, so the measurement takes each
+* transfer to COL from here and puts 4kT/R_on through it in place of the kit's part.
+isw_sel xcore.xpix.sfs col dc 0 ac 0
+isw_fben xcore.ns1 vfbs dc 0 ac 0
+isw_sg xcore.fd xcore.csx dc 0 ac 0
+isw_bypass0 xcore.xfb.n0 xcore.xfb.nb dc 0 ac 0
+isw_bypass1 xcore.xfb.n1 xcore.xfb.n0 dc 0 ac 0
+isw_bypass2 xcore.xfb.n2 xcore.xfb.n1 dc 0 ac 0
+
 .control
 * One thread a run: the runs themselves go in parallel.
 set num_threads=1
 option klu=0
+* Parts as powers: a negative one prints as a number, not as -nan.
+set sqrnoise
 op
 print v(xcore.csx) v(xcore.csy) v(vrst) v(col) v(xcore.ns1)
+* Each switch's R_on is 1/gds from this listing.
+set altshow
+show m : gds > op_gds.txt
+
+* READ NOISE
+* Each noise run leaves its integrated plot as the current one.
 noise v(col) iprobe dec 10 1k 1g 1
-setplot noise2
-let read_v = onoise_total
-print read_v
+let read_v2 = onoise_total
+print read_v2
 print all
+
+* SWITCH TRANSFERS
+* Same grid as the read noise above.
+alter iprobe acmag=0
+foreach name sel fben sg bypass0 bypass1 bypass2
+  alter isw_$name acmag=1
+  ac dec 10 1k 1g
+  let transfer = mag(v(col))
+  wrdata transfer_{$name}.dat transfer
+  alter isw_$name acmag=0
+end
+alter iprobe acmag=1
 * CS is the drawn 4.32 um MIM, 40 fF; the post-processing takes it as given.
 
 * CAPACITANCE AND GAIN
@@ -42,9 +72,9 @@ print c_on sf_gain
 alterparam rstlv=1
 reset
 noise v(xcore.csy) iprobe dec 10 1k 10g 1
-setplot noise4
-let csy_v = onoise_total
-print csy_v
+let csy_v2 = onoise_total
+print csy_v2
+print all
 rusage time
 .endc
 .end

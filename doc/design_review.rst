@@ -80,11 +80,13 @@ First review
    * - 8
      - Fully-on 5 V switches give negative thermal noise in .noise.
      - minor
-     - The noise bench lists every device's part. None was negative at the LCG read
-       point, and the noise measurement fails if one is. No 4kTR substitution was
-       needed, so none is made.
-     - noise bench
-     - met; substitution not built
+     - The noise bench lists every device's part. At the LCG read point each fully-on
+       NMOS switch (SEL, the FBEN switch, SG's NMOS half, the NG2 bypasses that code 8
+       turns on) has its channel part replaced by 4kT/R_on through its own transfer to
+       COL, and a negative part of any other device fails the measurement.
+     - noise bench (``*_kit_uv`` against ``*_4ktr_uv``, ``lcg_uv``)
+     - met; the kit gives these channels 0.43 to 0.76 of 4kT/R_on, none negative, and
+       lcg_uv rises by 1.1 to 1.2 uV (doc/notes/noise-switch-channel-parts.md)
    * - 9
      - Strobe settling depends on how fast light fills the range.
      - serious

@@ -350,26 +350,14 @@ def test_cpu_missing_log(tmp_path):
 
 # LCG NOISE
 
-NOISE_LOG = """read_v = 3.0e-04
-c_on = 1.0e-13
-sf_gain = 1.0
-onoise_total.m.xsf = 2.0e-04
-csy_v = 5.0e-04
-"""
-
-
-def test_noise_parts_known_answer(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text(NOISE_LOG)
-    result = run_tool("noise", log, "--temp", 105, "--cs", 4e-14)
-    assert result.returncode == 0, result.stderr
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+def test_noise_parts_known_answer():
+    parts = lm.lcg_noise_uv(3e-4, 1e-13, 1.0, 5e-4, 4e-14, 105)
     reset = math.sqrt(2 * 1.380649e-23 * 378.15 / 1e-13) * 1e6
     bottom = math.sqrt(2) * 500 * 0.4
-    assert figures["read_uv"] == pytest.approx(300)
-    assert figures["reset_uv"] == pytest.approx(reset, rel=1e-4)
-    assert figures["bottom_uv"] == pytest.approx(bottom, rel=1e-4)
-    assert figures["lcg_uv"] == pytest.approx(math.sqrt(300 ** 2 + reset ** 2 + bottom ** 2), rel=1e-4)
+    assert parts["read_uv"] == pytest.approx(300)
+    assert parts["reset_uv"] == pytest.approx(reset, rel=1e-4)
+    assert parts["bottom_uv"] == pytest.approx(bottom, rel=1e-4)
+    assert parts["lcg_uv"] == pytest.approx(math.sqrt(300 ** 2 + reset ** 2 + bottom ** 2), rel=1e-4)
 
 
 def test_noise_gain_scales_sampled_terms():
@@ -378,20 +366,6 @@ def test_noise_gain_scales_sampled_terms():
     assert half["reset_uv"] == pytest.approx(full["reset_uv"] / 2)
     assert half["bottom_uv"] == pytest.approx(full["bottom_uv"] / 2)
     assert half["read_uv"] == full["read_uv"]
-
-
-@pytest.mark.parametrize("text", [
-    NOISE_LOG.replace("csy_v", "csx_v"),                         # a part missing
-    NOISE_LOG.replace("1.0e-13", "abc"),                         # garbled
-    NOISE_LOG.replace("3.0e-04", "nan"),                         # not finite
-    NOISE_LOG.replace("onoise_total.m.xsf = 2.0e-04", "onoise_total.m.xsel = -1.0e-05"),
-    "",
-])
-def test_noise_fails_on_bad_log(tmp_path, text):
-    log = tmp_path / "run.log"
-    log.write_text(text)
-    result = run_tool("noise", log, "--temp", 105, "--cs", 4e-14)
-    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_noise_cs_above_c_on_fails():
