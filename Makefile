@@ -19,7 +19,7 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := $(BUILD)/layout
 
-.PHONY: build deps sim cal check codes-mismatch clean layout extract crossings
+.PHONY: build deps sim cal model-check check codes-mismatch clean layout extract crossings
 
 build: $(COSIM)
 
@@ -60,6 +60,12 @@ sim: $(COSIM) deps layout
 cal: $(COSIM) deps layout
 	$(check_range)
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(RUN_CORNER) $(foreach item,$(AT),--at $(item))
+
+# The model's parameters come from block runs at the corner, and its calibration is
+# judged against the cal deck's at the same corner.
+model-check: $(COSIM) deps layout
+	$(check_range)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(RUN_CORNER) --samples 0 $(foreach item,$(AT),--at $(item))
 
 # LAYOUT
 # Magic draws the core from the script into a fresh folder, which then replaces the

@@ -126,6 +126,10 @@ shortest bench at the crossings (doc/crossings.rst), and `make codes-mismatch` t
 codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot
 (doc/codes_mismatch.rst). Both are too long for CI. `bash .ci/run` runs what CI runs.
 
-The targets `make model-check` and `make sweep-supply` are not built yet, and neither
-are the model, the logic bench around it, the reset test and the OpenROAD flow.
-signoff/pending lists them.
+`make model-check CORNER=tt` runs the model bench: short block runs at the corner
+measure the parameters of the real-number model (model/lofic_column_model.sv), which
+land in model.params in the run folder; the model's calibration under Verilator is then
+compared with the cal deck's at the same corner (benches/model.py,
+doc/notes/model-parameters-from-blocks.md). The target `make sweep-supply` is not built
+yet, and neither are the logic bench around the model, the reset test and the OpenROAD
+flow. signoff/pending lists them.
