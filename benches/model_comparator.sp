@@ -1,4 +1,4 @@
-model comparator: one search decision of the preamp and latch, bisected for its offset
+model comparator: one search decision of the preamp and latch over a grid of COL differentials
 * The caller sets col_reset and col_drop, COL's reset level and a typical drop.
 .param vddv={vdd} vddlv={vddl} diff=0 tc=100n t0=3
 .param drop_a={col_drop+diff/2} drop_b={col_drop-diff/2}
@@ -97,27 +97,21 @@ ccmp cmp 0 5f
 set num_threads=1
 save col cmp latch aza azb sa sb xpre.inp xpre.inn outp outn
 
-* Runs 0 and 1 take COL differentials of -20 and +20 mV, 2 to 17 bisect between them
-* and 18 to 23 try the bracket's middle offset at the pair by 100, 10 and 1 uV on
-* either side. Each prints its nominal differential, the drops COL held on CA and CB,
-* the pair's differential at LATCH and CMP a clock later.
-let lo = -0.02
-let hi = 0.02
-let tests = vector(6)
+* Runs 0 and 1 take COL differentials of -20 and +20 mV for the gain, and 2 to 23 a
+* grid from -1.5 to +1.5 mV. A bisection is not used: near its trip the latch decides
+* differently for inputs a few mV apart at its own inputs, not monotonically, so only a
+* grid shows the band. Each run prints its nominal differential, the drops COL held on
+* CA and CB, the pair's differential at LATCH and CMP a clock later.
 let step = 0
 while step < 24
   if step = 0
-    let diff = lo
+    let diff = -0.02
   end
   if step = 1
-    let diff = hi
+    let diff = 0.02
   end
-  if (step > 1) and (step < 18)
-    let diff = (lo + hi)/2
-  end
-  if step > 17
-    let index = step - 18
-    let diff = tests[index]
+  if step > 1
+    let diff = -1.5e-3 + (step - 2)*3e-3/21
   end
   alterparam diff = $&diff
   reset
@@ -133,43 +127,11 @@ while step < 24
   meas tran cmp_level find v(cmp) at=$&t_cmp
   let held_a = col_a0 - col_a1
   let held_b = col_b0 - col_b1
-  let held = held_a - held_b
   echo decision = $&diff $&held_a $&held_b $&pair $&cmp_level
-  set diff_now = $&diff
-  set pair_now = $&pair
-  set held_now = $&held
-  set level_now = $&cmp_level
   if step = 0
     wrdata comparator_low.dat v(col) v(xpre.inp) v(xpre.inn) v(outp) v(outn) v(cmp)
   end
   destroy all
-
-* CMP is high while CB's drop exceeds CA's, so a high decision moves the bracket up.
-  if (step > 1) and (step < 18)
-    if $level_now > $&half_vddl
-      let lo = $diff_now
-    else
-      let hi = $diff_now
-    end
-  end
-  if step = 0
-    let pair_lo = $pair_now
-    let held_lo = $held_now
-  end
-  if step = 1
-    let pair_hi = $pair_now
-    let held_hi = $held_now
-  end
-  if step = 17
-    let share = (pair_lo - pair_hi)/(held_hi - held_lo)
-    let trip = (lo + hi)/2
-    let tests[0] = trip - 1e-4/share
-    let tests[1] = trip + 1e-4/share
-    let tests[2] = trip - 1e-5/share
-    let tests[3] = trip + 1e-5/share
-    let tests[4] = trip - 1e-6/share
-    let tests[5] = trip + 1e-6/share
-  end
   let step = step + 1
 end
 rusage time

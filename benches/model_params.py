@@ -131,55 +131,35 @@ def comparator_params(rows, vddl):
     """gain_share, offset and resolution from the comparator deck's `decision` lines.
 
     Each row is (nominal differential, CA's held drop, CB's held drop, pair voltage at
-    LATCH, CMP). Rows 0 and 1 are the -20 and +20 mV ends, 2 to 17 the bisection and
-    the rest pairs of tests on either side of the bracket's middle, largest first.
-    CMP must be high while CB's drop exceeds CA's. The offset is the pair voltage at
-    which CMP changes, positive when it favours CMP high.
+    LATCH, CMP). Rows 0 and 1 are the -20 and +20 mV ends, the rest a rising grid. CMP
+    must be high while CB's drop exceeds CA's. On the grid the band runs from the
+    lowest differential with CMP low to the highest with CMP high, in either order; the
+    offset is the pair voltage at its middle, positive when it favours CMP high, and
+    the resolution its half width at the pair. A clean trip leaves a band of one grid
+    step, so the resolution is then half a step, a bound.
     """
-    if len(rows) != 24:
-        raise measure.MeasureError(f"the log holds {len(rows)} decisions, not 24")
-
-    def level(row):
-        if row[4] > 0.7 * vddl:
-            return 1
-        if row[4] < 0.3 * vddl:
-            return 0
-        return None
-
+    if len(rows) < 6:
+        raise measure.MeasureError(f"the log holds {len(rows)} decisions, too few for the ends and a grid")
     held = [row[1] - row[2] for row in rows]
+    high = [row[4] > vddl / 2 for row in rows]
     low_end, high_end = rows[0], rows[1]
-    if level(low_end) != 1 or level(high_end) != 0:
+    if not high[0] or high[1]:
         raise measure.MeasureError("CMP is not high at -20 mV and low at +20 mV; the comparator's sign or range is wrong")
     gain_share = (low_end[3] - high_end[3]) / (held[1] - held[0])
     if not 0 < gain_share <= 1:
         raise measure.MeasureError(f"gain_share {gain_share:g} lies outside 0 to 1")
 
-    # The bisection splits at half VDDL, as the deck did.
-    search = range(18)
-    highs = [k for k in search if rows[k][4] > vddl / 2]
-    lows = [k for k in search if rows[k][4] <= vddl / 2]
-    below = max(highs, key=lambda k: held[k])
-    above = min(lows, key=lambda k: held[k])
-    if not held[below] < held[above]:
-        raise measure.MeasureError("the bisection's decisions do not split at one differential")
-    trip = (held[below] + held[above]) / 2
-
-    # The finest step whose tests, and every coarser one, land on the right side.
-    resolution = None
-    middle = (rows[below][0] + rows[above][0]) / 2
-    for k in range(18, 24, 2):
-        under, over = rows[k], rows[k + 1]
-        if not under[0] < middle < over[0]:
-            raise measure.MeasureError(f"tests {k} and {k + 1} do not straddle the bisection's middle")
-        if level(under) != 1 or level(over) != 0:
-            break
-        resolution = gain_share * (over[0] - under[0]) / 2
-    if resolution is None:
-        raise measure.MeasureError("the latch missed the coarsest test; the resolution is over its range")
+    grid = list(range(2, len(rows)))
+    if any(b <= a for a, b in zip([held[k] for k in grid], [held[k] for k in grid[1:]])):
+        raise measure.MeasureError("the grid's held differentials do not rise")
+    if not high[grid[0]] or high[grid[-1]]:
+        raise measure.MeasureError("the band reaches an end of the grid")
+    lowest_low = min(held[k] for k in grid if not high[k])
+    highest_high = max(held[k] for k in grid if high[k])
     return {
         "gain_share": gain_share,
-        "offset": gain_share * trip,
-        "resolution": resolution,
+        "offset": gain_share * (lowest_low + highest_high) / 2,
+        "resolution": gain_share * abs(lowest_low - highest_high) / 2,
     }
 
 

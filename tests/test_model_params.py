@@ -97,50 +97,43 @@ def test_injected_charges_leaky_probe():
 
 # COMPARATOR
 
-def decisions(trip, share=0.6, vddl=1.8, floor=0.0):
-    """The 24 rows of the comparator deck for an ideal comparator that trips at `trip`.
+def decisions(trip, share=0.6, vddl=1.8, band=0.0):
+    """The 24 rows of the comparator deck for a comparator that trips at `trip`.
 
-    Differentials within floor of the trip leave CMP between the levels.
+    Inside band either side of the trip CMP alternates, as the latch does near its own trip.
     """
-    def decide(diff):
+    def decide(diff, index):
         pair = share * (trip - diff)
-        if abs(diff - trip) < floor:
-            level = vddl / 2
+        if abs(diff - trip) < band:
+            level = vddl if index % 2 else 0.0
         else:
             level = vddl if diff < trip else 0.0
         return (diff, 0.15 + diff / 2, 0.15 - diff / 2, pair, level)
 
-    rows = [decide(-0.02), decide(0.02)]
-    lo, hi = -0.02, 0.02
-    for _ in range(16):
-        diff = (lo + hi) / 2
-        rows.append(decide(diff))
-        if rows[-1][4] > vddl / 2:
-            lo = diff
-        else:
-            hi = diff
-    middle = (lo + hi) / 2
-    for step in (1e-4, 1e-5, 1e-6):
-        rows += [decide(middle - step / share), decide(middle + step / share)]
-    return rows
+    diffs = [-0.02, 0.02] + [-1.5e-3 + k * 3e-3 / 21 for k in range(22)]
+    return [decide(diff, index) for index, diff in enumerate(diffs)]
+
+
+STEP = 3e-3 / 21
 
 
 def test_comparator_offset_sign_and_share():
     # A trip at +0.5 mV of CA over CB keeps CMP high at equal drops: a positive offset.
     found = mp.comparator_params(decisions(0.5e-3), 1.8)
     assert found["gain_share"] == pytest.approx(0.6, rel=1e-6)
-    assert found["offset"] == pytest.approx(0.3e-3, abs=2e-6)
-    assert found["resolution"] == pytest.approx(1e-6, rel=1e-3)
+    assert found["offset"] == pytest.approx(0.3e-3, abs=0.6 * STEP)
+    assert found["resolution"] == pytest.approx(0.6 * STEP / 2, rel=1e-6)
 
 
 def test_comparator_negative_offset():
     found = mp.comparator_params(decisions(-0.4e-3, share=0.7), 1.8)
-    assert found["offset"] == pytest.approx(-0.28e-3, abs=2e-6)
+    assert found["offset"] == pytest.approx(-0.28e-3, abs=0.7 * STEP)
 
 
-def test_comparator_resolution_floor():
-    found = mp.comparator_params(decisions(0.1e-3, floor=5e-5), 1.8)
-    assert found["resolution"] == pytest.approx(1e-4, rel=1e-3)
+def test_comparator_erratic_band():
+    found = mp.comparator_params(decisions(0.1e-3, band=0.5e-3), 1.8)
+    assert found["offset"] == pytest.approx(0.06e-3, abs=0.6 * STEP)
+    assert 0.6 * 0.35e-3 < found["resolution"] < 0.6 * 0.5e-3
 
 
 def test_comparator_inverted():
@@ -149,9 +142,14 @@ def test_comparator_inverted():
         mp.comparator_params(rows, 1.8)
 
 
+def test_comparator_trip_off_grid():
+    with pytest.raises(lm.MeasureError):
+        mp.comparator_params(decisions(2e-3), 1.8)
+
+
 def test_comparator_short_log():
     with pytest.raises(lm.MeasureError):
-        mp.comparator_params(decisions(0.0)[:20], 1.8)
+        mp.comparator_params(decisions(0.0)[:4], 1.8)
 
 
 # PIXEL
