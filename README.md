@@ -84,7 +84,7 @@ clone was started from this commit, but its report is not quoted here.
 | Loop overshoot after a charge step, code 15 | at most 5 % | 0 % | ss_cold | `make crossings` |
 | Largest trim step, monotonic | at most 2 LSB (project) | 1.82 LSB, monotonic | ss_cold | `make crossings` |
 | NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
-| Real-number model's trimmed ratio against transistors | at most 2 % | 0.056 % (0.008 % and 0.28 % at ss_cold and ff_hot) | tt | `make model-check` |
+| Real-number model's trimmed ratio against transistors | at most 2 % | 0.056 % (0.008 % and 0.28 % at ss_cold and ff_hot) | tt | `signoff sim ... model`, run on 2026-12-21 |
 | Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
 
 In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
