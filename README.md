@@ -102,6 +102,7 @@ clone was started from this commit, but its report is not quoted here.
 | Loop overshoot after a charge step, code 15 | at most 5 % | 0 % | ss_cold | `make crossings` |
 | Largest trim step, monotonic | at most 2 LSB (project) | 1.82 LSB, monotonic | ss_cold | `make crossings` |
 | NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
+| Real-number model's trimmed ratio against transistors | at most 2 % | 0.056 % (0.008 % and 0.28 % at ss_cold and ff_hot) | tt | `signoff sim ... model`, run on 2026-12-21 |
 | Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
 | Logic bench around the column model, failing cases | none | 0 of 35 | | `signoff sim ... logic` |
 | Controller output bits unknown after reset | none | 0 | | `signoff sim ... reset` |
@@ -153,5 +154,7 @@ model/lofic_column_model.sv is the column's real-number model. The logic bench r
 controller around it in Verilator, and the reset test runs the controller alone in
 Icarus (doc/logic_bench.rst).
 
-The targets `make model-check` and `make sweep-supply` are not built yet, and neither
-is the model bench. signoff/pending lists them.
+`make model-check CORNER=tt` runs the model bench: short block runs at the corner
+measure the parameters of the real-number model, which land in model.params in the run
+folder; the model's calibration under Verilator is then compared with the cal deck's at
+the same corner (benches/model.py, doc/notes/model-parameters-from-blocks.md).
