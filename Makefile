@@ -19,7 +19,7 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := $(BUILD)/layout
 
-.PHONY: build deps sim cal model-check check codes-mismatch clean layout extract crossings
+.PHONY: build deps sim cal model-check check codes-mismatch clean layout extract crossings sweep-supply
 
 build: $(COSIM)
 
@@ -122,6 +122,19 @@ codes-mismatch: $(COSIM) deps layout
 		--corner ss_cold,ff_hot --samples $(SEEDS_CORNERS) -j $(JOBS) --out $(MISMATCH)/corners
 	$(PYTHON) benches/codes_table.py $(MISMATCH)/tt $(MISMATCH)/corners > $(BUILD)/codes_mismatch.md; \
 		status=$$?; cat $(BUILD)/codes_mismatch.md; exit $$status
+
+# SUPPLY SWEEP
+# VDD2 from below to above the specification's range at each corner's temperature, from
+# the model with block simulations at every point and the cal deck at the ends. The
+# record is written to doc/supply_sweep.rst, failures too; the target fails when a
+# point inside the specification's range does not work.
+SWEEP := $(BUILD)/sweep
+
+sweep-supply: $(COSIM) deps layout
+	rm -rf $(SWEEP)
+	mkdir -p $(SWEEP)
+	$(PYTHON) benches/sweep_supply.py $(SWEEP) $(JOBS); status=$$?; \
+		test -s $(SWEEP)/supply_sweep.rst && cp $(SWEEP)/supply_sweep.rst doc/supply_sweep.rst; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -25,10 +25,11 @@ rbr ibr 0 100meg
 
 * CLOCK AND TIMING
 * 10 MHz. The timing generator runs from VDDL, and its nets change 50 ns past a rising
-* clock edge. The clock reaches only the controller's input bridge, so it has 10 ns
-* edges and no RC: every corner of a 2 ns edge behind 20 ps cost the simulator a burst
-* of short steps, a third of the cal deck's time points.
-vclk clk_a 0 pulse(0 {vddlv} 0 10n 10n 40n 100n)
+* clock edge. The clock is a sine, as from a crystal oscillator: every corner of a
+* pulse is a breakpoint that costs the simulator a burst of short steps, and those were
+* half the cal deck's time points. The input bridge's thresholds put its edges 7 ns past
+* the zero crossings, each on the next time point, at most one 10 ns step late.
+vclk clk_s 0 sin({vddlv/2} {vddlv/2} 10meg)
 bt_rst t_rst_s 0 v={v(vddl)*v(t_rst_n)}
 bt_tg t_tg_s 0 v={v(vddl)*v(t_tg_n)}
 bt_sg t_sg_s 0 v={v(vddl)*v(t_sg_n)}
@@ -39,6 +40,7 @@ bt_idle idle_s 0 v={v(vddl)*v(idle_n)}
 bt_req cal_req_s 0 v={v(vddl)*v(cal_req_n)}
 bt_pgood pgood_s 0 v={v(vddl)*v(pgood_n)}
 bt_por rst_n_s 0 v={v(vddl)*v(rst_n_n)}
+rt1 clk_s clk_a 1k
 rt2 t_rst_s t_rst_a 1k
 rt3 t_tg_s t_tg_a 1k
 rt4 t_sg_s t_sg_a 1k
@@ -49,6 +51,7 @@ rt8 idle_s idle_a 1k
 rt9 cal_req_s cal_req_a 1k
 rt10 pgood_s pgood_a 1k
 rt11 rst_n_s rst_n_a 1k
+ct1 clk_a 0 20f
 ct2 t_rst_a 0 20f
 ct3 t_tg_a 0 20f
 ct4 t_sg_a 0 20f
