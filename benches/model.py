@@ -45,9 +45,26 @@ def run_model(binary, params, folder):
     return found
 
 
+def model_only(folder, vddl):
+    """The model's own calibration at this point, without the cal deck (the supply sweep)."""
+    params, checks = model_params.measure_blocks(folder, vddl)
+    model = run_model(build_model(folder), folder / "model.params", folder)
+    print("\n".join(model_params.figures(params, checks)))
+    print(f"code_best_model = {int(model['best_code'])}")
+    print(f"cal_fail_model = {int(model['cal_fail'])}")
+    print(f"ratio_model = {model['ratio_model']:.6g}")
+    print(f"code_model = {int(model['code'])}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.6g}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddl = model_params.corner_vddl()
+    if sys.argv[1:] == ["--model-only"]:
+        model_only(folder, vddl)
+        return
+    if sys.argv[1:]:
+        raise measure.MeasureError(f"unknown arguments {' '.join(sys.argv[1:])}")
 
     # The cal deck is the long one, so it runs beside the block decks and the model.
     with ThreadPoolExecutor(max_workers=2) as pool:
