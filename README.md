@@ -111,7 +111,11 @@ clone was started from this commit, but its report is not quoted here.
 In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
 ratio after trim reads 1.649, 1.642 and 1.661 at tt, ss_cold and ff_hot, inside the
 function rows' 1.50 to 1.70, against injected ratios of 1.597 to 1.600 in the same
-runs. The gap is not explained yet (signoff/pending). The feedback-off exposure ends
+runs. The gap comes from the drawn injector: through the couplings of each group's
+midpoint to the other group's bottom plates, the 8-unit group injects 1.650, 1.642 and
+1.661 times the charge of the 5-unit group, not 1.6, so the search trims the check pair
+to 1.60 while the extension ratio for equal charge is 1.64 to 1.66
+(doc/notes/photocharge-ratio-gap.md, signoff/pending). The feedback-off exposure ends
 316 to 403 mV below reset, and a dark exposure after a shutter reset reads 2.8 to
 2.9 mV. The sim bench takes 1745 to 1815 CPU seconds a corner on the extracted core.
 Over the 20 seeds at tt seven codes lie 2 or 3 LSB
