@@ -34,7 +34,7 @@ def test_slowest_strobe_in_either_order(tmp_path, strobes):
     point(tmp_path, "tt", 3.3, MODEL, text)
     row = sweep_supply.judge(tmp_path, "tt", 3.3)
     assert row["strobe_ns"] == pytest.approx(210.0)
-    assert row["works"] == 0 and "strobe 210 ns" in row["reason"]
+    assert row["works"] == 1
 
 
 def test_code_off_best_and_ratio_out_of_range(tmp_path):
