@@ -81,8 +81,12 @@ $(LAYOUT)/lofic_core.gds: layout/lofic_core.tcl
 	rm -rf $(LAYOUT)
 	mv $(LAYOUT).new $(LAYOUT)
 
-extract: layout
+# The core's own configuration runs DRC, LVS, the extraction and the strobe bench on the
+# extracted netlist; build/extracted/lofic_core.spice is the netlist that every bench of
+# signoff/lofic.toml simulates in place of the core's schematic.
+extract: $(COSIM) deps layout
 	$(SIGNOFF) extract signoff/lofic_core.toml lofic_core
+	$(SIGNOFF) run signoff/lofic_core.toml
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings the ranges allow, next to ss_cold.
