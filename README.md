@@ -144,21 +144,22 @@ make sim      # builds the controller, draws the core and runs the whole column 
 make check    # the unit tests (measurement code and the controller's own bench)
 ```
 
-`make sim CORNER=ss TEMP=-40 VDD2=3.135` runs another corner (CORNER is tt, ss or ff);
-a value outside the specification's ranges stops with an error before anything runs.
-`make cal CORNER=ff TEMP=105` runs the power-up calibration alone and prints the code
-and the trimmed ratio. `make layout` draws the core into build/layout, and `make
-extract` draws it and runs its LVS match into build/extracted; the benches of both
-configurations then simulate the extracted core. `make crossings` runs each block's
-shortest bench at the crossings (doc/crossings.rst), and `make codes-mismatch` the
-codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot
-(doc/codes_mismatch.rst). Both are too long for CI. `bash .ci/run` runs what CI runs.
+| Command | What it runs |
+|---|---|
+| `make sim CORNER=ss TEMP=-40 VDD2=3.135` | the whole column as transistors (extracted core) with the controller: power-up search, exposures with and without feedback, HCG and LCG reads; prints the photocharge ratio |
+| `make cal CORNER=ff TEMP=105` | the power-up calibration alone; prints the code and the trimmed ratio |
+| `make model-check CORNER=tt` | the model bench: block runs set the real-number model's parameters, and its calibration is compared with the cal deck's at the same corner |
+| `make extract` | draws the core (`make layout`), runs DRC, LVS and the extraction, and the core's strobe bench on the extracted netlist (signoff/lofic_core.toml) |
+| `make sweep-supply` | VDD2 from 2.6 V upward at each corner's temperature, from the model with block runs at every point and the cal deck at the ends; writes doc/supply_sweep.rst |
+| `make crossings` | each block's shortest bench at the crossings (doc/crossings.rst) |
+| `make codes-mismatch` | the codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot (doc/codes_mismatch.rst) |
 
-model/lofic_column_model.sv is the column's real-number model. The logic bench runs the
-controller around it in Verilator, and the reset test runs the controller alone in
-Icarus (doc/logic_bench.rst).
+CORNER is tt, ss or ff. A TEMP outside -40 to 105 C or a VDD2 outside 3.135 to
+3.465 V stops `make sim`, `make cal` and `make model-check` with an error before anything
+runs. The last three targets are too long for CI; `bash .ci/run` runs what CI runs.
 
-`make model-check CORNER=tt` runs the model bench: short block runs at the corner
-measure the parameters of the real-number model, which land in model.params in the run
-folder; the model's calibration under Verilator is then compared with the cal deck's at
-the same corner (benches/model.py, doc/notes/model-parameters-from-blocks.md).
+model/lofic_column_model.sv is the column's real-number model. The model bench sets its
+parameters from short block runs at the corner, which land in model.params in the run
+folder (benches/model.py, doc/notes/model-parameters-from-blocks.md). The logic bench
+runs the controller around the model in Verilator, and the reset test runs the
+controller alone in Icarus (doc/logic_bench.rst).
