@@ -13,11 +13,11 @@ xhd NGT FBENB VDDFB VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd
 
 * DIODE LOAD NG2
 * A stack in an isolated p-well tied to CSY, so A = sqrt((W1/L1)/(W2/L2)) with L2/W2
-* the sum of its squares. The base is 0.42 um wide and 14.85 um long, and the segments
+* the sum of its squares. The base is 0.42 um wide and 12.2 um long, and the segments
 * are strings of 1, 2, 4 and 8 unit cells of the minimum 0.42 x 0.5 um. The drawn core
 * carries wiring on CSX that these leaves do not show, and the base is sized for the
-* extracted core: there 1.60 falls at codes 4 to 11 over the corners, while the
-* schematic alone reads 1.70 to 1.79 at tt. The minimum cells keep the step near
+* extracted core: there 1.60 falls at codes 6 to 9 over the corners and crossings,
+* while the schematic alone reads 1.63 to 1.74 at tt. The minimum cells keep the step near
 * 0.006 of ratio, and with it A at code 15 inside the headroom NG1 needs at cold
 * reset. NG2's gate sits on NGT, held by the header, so its channel capacitance loads
 * CSY: the minimum width keeps it small.
@@ -39,7 +39,7 @@ xs2_4 S2_3 NGT N1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 
 xs1_1 N1 NGT S1_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
 xs1_2 S1_1 NGT N0 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
 xs0_1 N0 NGT NB CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xbase NB NGT CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=14.85 ad=0.13 as=0.25 pd=1.0 ps=2.0
+xbase NB NGT CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12.2 ad=0.13 as=0.25 pd=1.0 ps=2.0
 
 * SEGMENT BYPASSES
 * A high FE opens the bypass and inserts the segment. The top switch sees NGT, close to

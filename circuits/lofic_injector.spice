@@ -33,12 +33,14 @@ xb13 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * MIDPOINT BIAS
 * A midpoint between two MIMs has no DC path of its own, so each rests on the drain
-* junction of an off PMOS in its group's driver n-well on VINJ. The midpoint sits at
-* VINJ and steps down from there; the most it rises above VINJ is 0.23 V for a few
-* nanoseconds, when the feedback turns on under reset, which leaves the junction far
-* from conduction. It adds about 0.3 fF. The kit's p+ diode would do the same on
-* silicon, but in ngspice it leaves the operating point singular at the midpoint, so
-* the junction is drawn as an off device.
+* junction of an off PMOS in its group's driver n-well on VINJ. The operating point
+* puts it at VINJ, but after a power-up from zero it sits 0.55 to 0.69 V below VINJ,
+* as only that device's leakage pulls it up, and it steps down from wherever it sits.
+* The most it rises above VINJ is 0.23 V for a few nanoseconds, when the feedback
+* turns on under reset, which leaves the junction far from conduction. It adds about
+* 0.3 fF. The kit's p+ diode would do the same on silicon, but in ngspice it leaves
+* the operating point singular at the midpoint, so the junction is drawn as an off
+* device.
 xk5 M5 VINJ VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.15 as=0.15 pd=1.5 ps=1.5
 xk8 M8 VINJ VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.15 as=0.15 pd=1.5 ps=1.5
 

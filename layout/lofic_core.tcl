@@ -24,7 +24,7 @@ set feedback {
 }
 # NG2 stack from CSY up to NGT; the base and cells share their diffusions
 set stack_low {
-  base n 0.42 14.85 U
+  base n 0.42 12.2 U
   s0_1 n 0.42 0.5  U
 }
 set stack_high {
@@ -79,7 +79,7 @@ set unit 1.0
 set unit_gap_x 1.48
 set unit_gap_y 2.04
 set tab 0.7
-set m8_stub 11.4
+set m8_stub 17.4
 set strap_reach 1.08
 set csx_column 1
 # A is the 5-unit group, B the 8-unit group, D a shorted dummy; the outer ring is all
@@ -609,8 +609,9 @@ set ncol [llength [lindex $pattern 0]]
 set nrow [llength $pattern]
 set xl5 [expr {$ax + $unit + 1.6}]
 set xm5 [expr {$ax + $unit + 2.3}]
-set xl8 [expr {$ax + $unit + 3.2}]
-set xm8 [expr {$ax + $unit + 3.9}]
+# B8 stands 1.3 um from M5 with the shield midway, which keeps the shield's load on M5 low
+set xl8 [expr {$ax + $unit + 3.6}]
+set xm8 [expr {$ax + $unit + 4.3}]
 proc cell_x {i} {global ax pitch_x; return [expr {$ax - $i * $pitch_x}]}
 proc cell_y {j} {global ay pitch_y; return [expr {$ay + $j * $pitch_y}]}
 proc upper_y {j} {global unit unit_gap_y; return [expr {[cell_y $j] + $unit + $unit_gap_y}]}
@@ -729,9 +730,27 @@ foreach {x0 y0 xl top} [list \
   vwire m1 $xl $y0 $top 0.32
 }
 
-# The M8 bottom line runs on past its collector. The stub adds about 0.9 fF to the
-# 8-unit midpoint, which trims the extracted charge ratio back to 8:5; the CSX hop
-# passes closer to B8 than to B5 and needs the longer stub.
+# SHIELD
+# VSS lines stand wherever a midpoint faces the other group's bottom line: on m1
+# between the M5 and B8 collectors, on m2 in the free slot between their feeds under
+# the VSS line, and on m2 in the gaps between the 8-unit rows and the 5-unit row. A
+# falling B8 used to drag M5, and with it CSX, through 2 fF. The plates' own m3 edges
+# across those gaps stay unshielded, as m3 keeps 1.34 um from a MIM.
+set x_shield [expr {($xm5 + $xl8) / 2.0}]
+set y_shield [expr {$yvss - 2.1}]
+set y_gaps [lmap j {2 3} {expr {[cell_y $j] - 1.3}}]
+vwire m1 $x_shield $y_shield [expr {[lindex $y_gaps end] + 0.3}]
+foreach y [concat $y_shield $yvss $y_gaps] {via via1 $x_shield $y}
+hwire m2 $y_shield $x_shield [expr {[sdx k5 R] + 0.5}] 0.38
+
+# m2 VSS lines in the gaps between the 8-unit rows and the 5-unit row
+foreach y $y_gaps {
+  hwire m2 $y [expr {[cell_x [expr {$ncol - 1}]] - 0.5}] $x_shield 0.5
+}
+
+# The M8 bottom line runs on past its collector. The stub adds about 1.5 fF to the
+# 8-unit midpoint, which trims the simulated charge share back to 8:5; the shields
+# load M5 more than M8. Trim it on the share deck, not on summed capacitances.
 hwire m2 [expr {$yvss - 3.5}] [expr {$xm8 - $m8_stub}] $xm8
 
 # OUTPUT

@@ -57,7 +57,7 @@ signoff/lofic_core.toml holds DRC, LVS and the strobe settling on the core alone
 ![lofic_core](doc/lofic_core.png)
 
 The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
-doc/lofic_core.png`. The drawn core takes 4430 um2 (signoff/lofic_core.toml, the
+doc/lofic_core.png`. The drawn core takes 4353 um2 (signoff/lofic_core.toml, the
 layout of this commit).
 
 ## Controller flow
@@ -86,24 +86,28 @@ on 2026-12-20 from the netlists and layout of this commit, and in `make crossing
 `make codes-mismatch`. The cal, codes and sim benches calibrate first, so their figures
 are after trim; the inl and noise benches run at the fixed code 8 and the settle bench
 at code 15, before trim. The whole `signoff run` of both configurations in a fresh
-clone was started from this commit, but its report is not quoted here.
+clone was started from this commit, but its report is not quoted here. The rows for the
+trimmed ratio, INL, strobe settling, branch current, trim step, NG1 margin and area were
+taken again on 2026-12-21 after the injector shield (doc/notes/core-injector-shield.md),
+with `signoff sim` at the corner shown; the mismatch, code-against-best, SG settling,
+noise, overshoot and model rows are from the drawing before it.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| Extension ratio after trim, injected charge | 1.50 to 1.70 | 1.597, 1.597, 1.600 (codes 6, 4, 9) | tt, ss_cold, ff_hot | `signoff sim ... cal` |
+| Extension ratio after trim, injected charge | 1.50 to 1.70 | 1.597, 1.599, 1.590 (codes 7, 7, 7) | tt, ss_cold, ff_hot | `signoff sim ... cal` |
 | Mismatch sigma of the trimmed ratio over its mean, 20 fixed seeds | at most 3 % | 0.44 % | tt | `make codes-mismatch` (cal part) |
 | CAL_FAIL in any of the 20 seeds | none | none; no pass at a code end | tt | `make codes-mismatch` |
 | Code against the exhaustive best | at most 1 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot | `make codes-mismatch` (no mismatch) |
-| Overflow INL over 0.5 V below reset | at most 3 % | 0.11 % | ss_cold | `make crossings` |
+| Overflow INL over 0.5 V below reset | at most 3 % | 0.05 % | ss_cold | `signoff sim ... inl` |
 | CSX settling after SG turns on | at most 1000 ns | 38 ns | ss_cold | `make crossings` |
-| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 173 ns (18 strobes, the deepest 459 mV below reset) | ss_cold | `make crossings` |
-| Average feedback-branch current | at most 20 nA | 17.7 nA | tt | `signoff sim ... power` |
+| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 160 ns (18 strobes, the deepest 470 mV below reset) | ss_cold | `signoff sim ... settle` |
+| Average feedback-branch current | at most 20 nA | 17.5 nA | tt | `signoff sim ... power` |
 | LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 465 uV | ss_cold at 105 C | `make crossings` |
 | Loop overshoot after a charge step, code 15 | at most 5 % | 0 % | ss_cold | `make crossings` |
-| Largest trim step, monotonic | at most 2 LSB (project) | 1.82 LSB, monotonic | ss_cold | `make crossings` |
-| NG1 margin at reset, code 15 | above 0 V (project) | 0.112 V | ss_cold | `make crossings` |
+| Largest trim step, monotonic | at most 2 LSB (project) | 1.76 LSB, monotonic | ss_cold | `signoff sim ... core` |
+| NG1 margin at reset, code 15 | above 0 V (project) | 0.200 V | ss_cold | `signoff sim ... core` |
 | Real-number model's trimmed ratio against transistors | at most 2 % | 0.056 % (0.008 % and 0.28 % at ss_cold and ff_hot) | tt | `signoff sim ... model`, run on 2026-12-21 |
-| Core area | reported | 4430 um2 | | `signoff run signoff/lofic_core.toml` |
+| Core area | reported | 4353 um2 | | `signoff run signoff/lofic_core.toml` |
 | Logic bench around the column model, failing cases | none | 0 of 35 | | `signoff sim ... logic` |
 | Controller output bits unknown after reset | none | 0 | | `signoff sim ... reset` |
 | Worst setup or hold slack of the routed controller, 5 % derate | at least 0 ns | 0.101 ns (hold, ff) | flow's ss and ff corners | `signoff sim ... flow` |

@@ -64,6 +64,16 @@ onto the lower MIM's top plate.
 - The last step is a trim: the stub adds about 0.6 fF from M8 to the substrate. The
   figure moves by about 1.7 % per fF on M8 and 3 % per fF on M5.
 
+## Correction
+
+The +0.06 % of the last row, and the residual below, are the formula's figure, and the
+formula is wrong for this array. It counts the other group's midpoint and bottom line
+as still nodes, but when the 8-unit group steps, B8 drags M5 through their 2 fF and M5
+passes that charge on to CSX. In simulation the 8-unit group of this drawing, as later
+re-centred, injected 1.6505 times the 5-unit group's charge at tt, +3.2 % against 1.6
+(photocharge-ratio-gap.md). The shields and the trim that close it are in
+core-injector-shield.md.
+
 ## Still open
 
 The residual is +0.06 % against 1.6 from the extraction at the typical corner, and
