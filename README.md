@@ -113,18 +113,17 @@ noise, overshoot and model rows are from the drawing before it.
 | Worst setup or hold slack of the routed controller, 5 % derate | at least 0 ns | 0.101 ns (hold, ff) | flow's ss and ff corners | `signoff sim ... flow` |
 | Routing DRC and antenna violations of the routed controller | none | none | | `signoff sim ... flow` |
 
-In the whole column (sim bench, the clean-clone CI run of this commit) the photocharge
-ratio after trim reads 1.649, 1.642 and 1.661 at tt, ss_cold and ff_hot, inside the
-function rows' 1.50 to 1.70, against injected ratios of 1.597 to 1.600 in the same
-runs. The gap comes from the drawn injector: through the couplings of each group's
-midpoint to the other group's bottom plates, the 8-unit group injects 1.650, 1.642 and
-1.661 times the charge of the 5-unit group, not 1.6, so the search trims the check pair
-to 1.60 while the extension ratio for equal charge is 1.64 to 1.66
-(doc/notes/photocharge-ratio-gap.md, signoff/pending). The feedback-off exposure ends
-316 to 403 mV below reset, and a dark exposure after a shutter reset reads 2.8 to
-2.9 mV. The sim bench takes 1745 to 1815 CPU seconds a corner on the extracted core.
-Over the 20 seeds at tt seven codes lie 2 or 3 LSB
-from their own best (doc/codes_mismatch.rst). The crossings are in doc/crossings.rst,
+In the whole column (sim bench, single runs on 2026-12-21 after the injector shield) the
+photocharge ratio after trim reads 1.597, 1.602 and 1.587 at tt, ss_cold and ff_hot,
+inside the function rows' 1.50 to 1.70, against injected ratios of 1.597, 1.599 and
+1.590 in the same runs. Before the shield the 8-unit group injected 1.64 to 1.66 times
+the charge of the 5-unit group through the couplings of each group's midpoint to the
+other group's bottom lines, and the photocharge ratio read 1.64 to 1.66
+(doc/notes/photocharge-ratio-gap.md, doc/notes/core-injector-shield.md). The
+feedback-off exposure ends 315 to 401 mV below reset, and a dark exposure after a
+shutter reset reads 2.7 to 2.8 mV. The sim bench takes 1745 to 1815 CPU seconds a
+corner on the extracted core. Over the 20 seeds at tt seven codes lie 2 or 3 LSB from
+their own best (doc/codes_mismatch.rst). The crossings are in doc/crossings.rst,
 the findings of the design reviews in doc/design_review.rst, and the design failures
 met on the way in doc/notes/. doc/operating_points.rst holds the first column's
 operating points and is not redone for the drawn core yet.

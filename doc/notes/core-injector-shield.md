@@ -25,14 +25,14 @@ before the measure points, 0.6 us after each step.
 ## Fix
 
 - A VSS line on m1 runs between the M5 and B8 collectors, from between their feeds
-  under the VSS line up to the gap above the 5-unit row. B8 and M8 stand 0.4 um further out, so the line sits
-  0.38 um from each neighbour and adds less to M5.
+  under the VSS line up to the gap above the 5-unit row. B8 and M8 stand 0.4 um
+  further out, so the line sits 0.38 um from each neighbour and adds less to M5.
 - A VSS line on m2 fills the free slot between the M5 and B8 feeds under the VSS line.
 - VSS lines on m2 lie in the gaps between each 8-unit row and the 5-unit row, joined to
   the m1 line. They cut M5 to B8 by 0.25 fF and M8 to B5 by 0.28 fF.
 - The plates' own m3 edges, 1.2 um apart across those gaps, stay unshielded: m3 keeps
   1.34 um from a MIM (capm.11), so no line fits between them.
-- The M8 stub is 17.4 um long (was 11.4 um), which adds about 0.5 fF on M8. The shields
+- The M8 stub is 17.4 um long (was 11.4 um), which adds about 0.5 fF on M8, 1.5 fF in all. The shields
   put 2.7 fF more on M5 to VSS and only 1.2 fF more on M8, including the stub.
 - NG2's base is 12.2 um long (was 14.85 um). The PMOS bypass row moves with the stack as
   before, and circuits/lofic_feedback.spice carries the new length for LVS.
@@ -101,6 +101,13 @@ from 0.112 V to 0.200 V.
 | Overflow INL, ss_cold | 0.11 % | 0.05 % |
 | Core area | 4430 um2 | 4353 um2 |
 
+In the whole column (sim bench) the photocharge ratio after trim now reads 1.5973,
+1.6020 and 1.5867 at tt, ss_cold and ff_hot against injected ratios of 1.5972, 1.5986
+and 1.5901 in the same runs, all at code 7: +0.00 %, +0.21 % and -0.22 %, where it read
++3.2 %, +2.8 % and +3.8 % before. The residues are of the size of the other parts
+that photocharge-ratio-gap.md lists (the strobed feedback, the swing and, at ff_hot,
+the midpoints' power-up levels); we did not split them here.
+
 At ff_hot the search publishes code 7 (1.591) while code 8 reads 1.602; it lands one
 code below the first code at or above 1.60 at all three corners, as it did before at tt
 and ss_cold.
@@ -120,6 +127,7 @@ Figures: share decks in build/share (a copy of the core deck, not kept), core be
 build/ng2-12.2` and `signoff sim crossings/lofic_crossings.toml core --corner
 ss_cold_low,ff_hot_lowv,ff_hot_high --samples 0 -j 3 --out build/x-ng2-12.2`, settle in
 build/sim-settle and build/x-settle, power in build/sim-power, inl in build/sim-inl, cal
-in build/sim-cal, the attempts in build/variants, and the starting point in
+in build/sim-cal, the sim bench in build/sim-sim (tt) and build/sim-sim2 (ss_cold,
+ff_hot), the attempts in build/variants, and the starting point in
 build/sim-core-base. `signoff run signoff/lofic_core.toml` passes DRC, LVS and the
 settle row (build/run-core).
