@@ -17,8 +17,8 @@ xhd NGT FBENB VDDFB VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd
 * are strings of 1, 2, 4 and 8 unit cells of the minimum 0.42 x 0.5 um. The drawn core
 * carries wiring on CSX that these leaves do not show, and the base is sized for the
 * extracted core: there 1.60 falls at codes 6 to 9 over the corners and crossings,
-* while the schematic alone reads 1.63 to 1.74 at tt. The minimum cells keep the step near
-* 0.006 of ratio, and with it A at code 15 inside the headroom NG1 needs at cold
+* while the schematic alone reads 1.63 to 1.74 at tt. The minimum cells keep the step
+* near 0.006 of ratio, and with it A at code 15 inside the headroom NG1 needs at cold
 * reset. NG2's gate sits on NGT, held by the header, so its channel capacitance loads
 * CSY: the minimum width keeps it small.
 * Each cell acts shorter than drawn. Single segments of 1, 2, 4 and 8 units

@@ -609,7 +609,7 @@ set ncol [llength [lindex $pattern 0]]
 set nrow [llength $pattern]
 set xl5 [expr {$ax + $unit + 1.6}]
 set xm5 [expr {$ax + $unit + 2.3}]
-# B8 stands 1.3 um from M5 with the shield midway, which keeps the shield's load on M5 low
+# B8 stands 1.3 um from M5, the shield midway, to keep the shield's load on M5 low
 set xl8 [expr {$ax + $unit + 3.6}]
 set xm8 [expr {$ax + $unit + 4.3}]
 proc cell_x {i} {global ax pitch_x; return [expr {$ax - $i * $pitch_x}]}
@@ -733,9 +733,9 @@ foreach {x0 y0 xl top} [list \
 # SHIELD
 # VSS lines stand wherever a midpoint faces the other group's bottom line: on m1
 # between the M5 and B8 collectors, on m2 in the free slot between their feeds under
-# the VSS line, and on m2 in the gaps between the 8-unit rows and the 5-unit row. A
-# falling B8 used to drag M5, and with it CSX, through 2 fF. The plates' own m3 edges
-# across those gaps stay unshielded, as m3 keeps 1.34 um from a MIM.
+# the VSS line, and on m2 in the gaps between the 8-unit rows and the 5-unit row.
+# Without them a falling B8 drags M5, and with it CSX, through 2 fF. The plates' own
+# m3 edges across those gaps stay unshielded, as m3 keeps 1.34 um from a MIM.
 set x_shield [expr {($xm5 + $xl8) / 2.0}]
 set y_shield [expr {$yvss - 2.1}]
 set y_gaps [lmap j {2 3} {expr {[cell_y $j] - 1.3}}]
@@ -750,7 +750,7 @@ foreach y $y_gaps {
 
 # The M8 bottom line runs on past its collector. The stub adds about 1.5 fF to the
 # 8-unit midpoint, which trims the simulated charge share back to 8:5; the shields
-# load M5 more than M8. Trim it on the share deck, not on summed capacitances.
+# load M5 more than M8. Trim it on a simulated share, not on summed capacitances.
 hwire m2 [expr {$yvss - 3.5}] [expr {$xm8 - $m8_stub}] $xm8
 
 # OUTPUT
