@@ -98,13 +98,13 @@ The cause is in the drawn injector, so the design is left as it is here.
   power-up history and the ff_hot terms above.
 
 Until then the injected-ratio rows report the check pair at 1.597 to 1.600 while the
-column delivers 1.64 to 1.66, inside the function rows' 1.50 to 1.70.
+column delivers 1.64 to 1.66, inside the function rows' 1.50 to 1.70. The shield that
+closed it is in core-injector-shield.md.
 
 ## Runs
 
-- Sim bench at the three corners on this commit: /tmp/exp/sim-tt/spec/sim/tt/,
-  /tmp/exp/sim-ss_cold/spec/sim/ss_cold/ and /tmp/exp/sim-ff_hot/spec/sim/ff_hot/
-  (run.sp and run.log).
+- Sim bench at the three corners before the shield: `signoff sim signoff/lofic.toml sim
+  --corner C --samples 0`, one run a corner of commit 83c8836 (run folders not kept).
 - Short decks, in build/ratio of the worktree, not kept in the repository: injA_* (group
   steps, with the netlist variants cells_*.spice), expB_* (the two exposures; _fbon,
   _nostrobe and _ffic the variants), and simshort_tt, simshort_ff_hot and
