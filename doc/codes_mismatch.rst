@@ -9,6 +9,10 @@ the comparator, shifters and replica are schematics. Every figure is after trim.
 runs are too long for CI (about 7 CPU minutes a seed) and are recorded here, misses
 too. The mean LSB of the trim is about 0.006 in ratio at tt.
 
+These runs are of the drawing before the injector shield (doc/notes/core-injector-shield.md),
+whose 8-unit group injected about 3 % more than 8/5 of the 5-unit group's charge and
+whose NG2 base was 14.85 um. They have not been taken again on the shielded core.
+
 tt, 20 seeds
 ------------
 

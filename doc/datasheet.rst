@@ -219,5 +219,51 @@ so a frame is always read with one code.
 Figures
 -------
 
-Figures
--------
+Every figure below comes from one ``signoff run`` of signoff/lofic.toml and
+signoff/lofic_core.toml in a fresh clone (``bash .ci/run``), named under the table. The
+core is the extracted netlist of layout/lofic_core.tcl and the rest of the column is
+schematic. Min, typ and max are over the three corners (typ is tt), each corner's value
+being its worst where a bench prints several (every strobe, every seed). The trim column
+says whether a figure comes after the calibration or at a fixed code. Rows marked
+reported are printed and gate nothing.
+
+.. include:: datasheet_figures.rst
+
+Curves
+------
+
+The plots are made by ``python3 doc/plots.py SPEC_DIR SWEEP_CSV doc/plots`` from the
+run folders of the same run and from the supply sweep's record.
+
+.. image:: plots/ratio_vs_code.png
+   :width: 480
+
+Injected ratio at every code, core bench, extracted core, before trim. The search picks
+the code nearest 1.60 at each corner.
+
+.. image:: plots/extended_capacitance.png
+   :width: 480
+
+C_on at code 8 over the 0.5 V range below reset, from the inl bench's photocurrent ramp
+(photocurrent over CSX's slope), extracted core, before trim.
+
+.. image:: plots/strobe_settling.png
+   :width: 480
+
+The last strobe of the settle bench at ss_cold, code 15, 0.47 V below reset: CSX's
+distance from its settled level after FBEN turns on, extracted core.
+
+.. image:: plots/supply_sweep.png
+   :width: 480
+
+Trimmed ratio from the model (block runs at every point) and the slowest strobe from the
+settle bench against VDD2, from ``make sweep-supply`` (doc/supply_sweep.rst).
+
+.. image:: plots/snr.png
+   :width: 480
+
+SNR against signal across the HCG to LCG transition at 105 C (ff_hot). It is computed,
+not simulated as a whole: the HCG gain and well from the hcg bench, the LCG gain from the
+inl bench's slope at COL, shot noise, and read noise from the noise bench (the LCG read
+noise in full, and for HCG the .noise part at COL without the kT/C terms, which the HCG
+read's double sampling removes).
