@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet figure table from sign-off runs: python3 doc/figures.py RUN_NAME SPEC_DIR [SPEC_DIR ...] > OUT.rst"""
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -56,8 +57,8 @@ def read_values(folders):
 
 
 def corner_of(where):
-    name = where.split()[0]
-    return name.split("_sample")[0].replace("_temp_105", "")
+    name = re.split(r"[\s,]+", where.strip())[0]
+    return name.split("_sample")[0].split("_temp")[0]
 
 
 def worst(numbers, row):

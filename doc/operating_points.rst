@@ -9,7 +9,10 @@ Reset means the feedback-on reset before the first exposure. The lowest feedback
 point is the read of that exposure, and the lowest feedback-off point the end of the
 feedback-off exposure. The bottom of the range comes from the settle bench at code 15,
 the longest NG2, after its last strobe (the clean-clone CI run of commit 61df985, whose
-core is the same drawing).
+core is the same drawing). Both are of the drawing before the injector shield, whose
+NG2 base was 14.85 um; the shielded core's shorter base (12.2 um) puts CSY lower at each
+code and raised NG1's margin at reset, code 15, at ss_cold from 0.112 V to 0.200 V
+(core bench of the clean-clone CI run of commit f551017).
 
 .. list-table::
    :header-rows: 1

@@ -44,3 +44,9 @@ def test_missing_and_garbled_values_fail(tmp_path):
     write_values(tmp_path, ["ratio_trim,tt,one point six,,x"])
     with pytest.raises(figures.FigureError):
         figures.table("test", [tmp_path])
+
+
+def test_sample_rows_belong_to_their_corner(tmp_path):
+    write_values(tmp_path, ['ratio_sigma,"tt, sigma/mean of 20 samples",0.0042,,x'])
+    row = cells(figures.table("test", [tmp_path]), "ratio_sigma")
+    assert row[1:4] == ["0.0042", "0.0042", "0.0042"]

@@ -80,53 +80,47 @@ run on 2026-12-21, which took 502 CPU seconds and 358 s of wall time on two thre
 
 ## Results
 
-Figures are from the extracted core (layout/lofic_core.tcl through Magic's extraction)
-with the column blocks as schematics, in single `signoff sim` runs of each bench made
-on 2026-12-20 from the netlists and layout of this commit, and in `make crossings` and
-`make codes-mismatch`. The cal, codes and sim benches calibrate first, so their figures
-are after trim; the inl and noise benches run at the fixed code 8 and the settle bench
-at code 15, before trim. The whole `signoff run` of both configurations in a fresh
-clone was started from this commit, but its report is not quoted here. The rows for the
-trimmed ratio, INL, strobe settling, branch current, trim step, NG1 margin and area were
-taken again on 2026-12-21 after the injector shield (doc/notes/core-injector-shield.md),
-with `signoff sim` at the corner shown; the mismatch, code-against-best, SG settling,
-noise, overshoot and model rows are from the drawing before it.
+doc/datasheet.rst holds every figure with its minimum, typical and maximum over the
+three corners, the pin table, the timing and the main curves. The figures below come
+from one `bash .ci/run` in a fresh clone of commit f551017 on 2026-12-21 (SIGNOFF PASS
+on both configurations, 1996 s), with the core as the extracted netlist of
+layout/lofic_core.tcl and the rest of the column as schematics. The cal, codes, model
+and sim benches calibrate first, so their figures are after trim; the inl, noise and
+power benches run at the fixed code 8, the settle bench at code 15 and the core bench at
+every code, before trim.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| Extension ratio after trim, injected charge | 1.50 to 1.70 | 1.597, 1.599, 1.590 (codes 7, 7, 7) | tt, ss_cold, ff_hot | `signoff sim ... cal` |
-| Mismatch sigma of the trimmed ratio over its mean, 20 fixed seeds | at most 3 % | 0.44 % | tt | `make codes-mismatch` (cal part) |
-| CAL_FAIL in any of the 20 seeds | none | none; no pass at a code end | tt | `make codes-mismatch` |
-| Code against the exhaustive best | at most 1 LSB | 0, 1, 0 LSB | tt, ss_cold, ff_hot | `make codes-mismatch` (no mismatch) |
-| Overflow INL over 0.5 V below reset | at most 3 % | 0.05 % | ss_cold | `signoff sim ... inl` |
-| CSX settling after SG turns on | at most 1000 ns | 38 ns | ss_cold | `make crossings` |
-| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 160 ns (18 strobes, the deepest 470 mV below reset) | ss_cold | `signoff sim ... settle` |
-| Average feedback-branch current | at most 20 nA | 17.5 nA | tt | `signoff sim ... power` |
-| LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 465 uV | ss_cold at 105 C | `make crossings` |
-| Loop overshoot after a charge step, code 15 | at most 5 % | 0 % | ss_cold | `make crossings` |
-| Largest trim step, monotonic | at most 2 LSB (project) | 1.76 LSB, monotonic | ss_cold | `signoff sim ... core` |
-| NG1 margin at reset, code 15 | above 0 V (project) | 0.200 V | ss_cold | `signoff sim ... core` |
-| Real-number model's trimmed ratio against transistors | at most 2 % | 0.056 % (0.008 % and 0.28 % at ss_cold and ff_hot) | tt | `signoff sim ... model`, run on 2026-12-21 |
-| Core area | reported | 4353 um2 | | `signoff run signoff/lofic_core.toml` |
-| Logic bench around the column model, failing cases | none | 0 of 35 | | `signoff sim ... logic` |
-| Controller output bits unknown after reset | none | 0 | | `signoff sim ... reset` |
-| Worst setup or hold slack of the routed controller, 5 % derate | at least 0 ns | 0.101 ns (hold, ff) | flow's ss and ff corners | `signoff sim ... flow` |
-| Routing DRC and antenna violations of the routed controller | none | none | | `signoff sim ... flow` |
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| Extension ratio after trim, injected charge | 1.50 to 1.70 | 1.597, 1.599, 1.590 (codes 7, 7, 7) | tt, ss_cold, ff_hot |
+| Extension ratio after trim, photocharge, whole column (sim bench) | 1.50 to 1.70 | 1.597, 1.602, 1.587 | tt, ss_cold, ff_hot |
+| Mismatch sigma of the trimmed ratio over its mean, 20 fixed seeds | at most 3 % | 0.42 % (codes 5 to 8, no CAL_FAIL, no pass at a code end) | tt |
+| Code against the exhaustive best | at most 1 LSB | 0, 0, 1 LSB | tt, ss_cold, ff_hot |
+| Overflow INL over 0.5 V below reset | at most 3 % | 0.037 to 0.051 % | all three |
+| CSX settling after SG turns on | at most 1000 ns | 36 ns | ss_cold |
+| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 160 ns (18 strobes) | ss_cold |
+| Average feedback-branch current | at most 20 nA | 17.5 nA | tt |
+| LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 471 to 522 uV | all three at 105 C |
+| Loop overshoot after a charge step, code 15 | at most 5 % | 0.10 % | ff_hot |
+| Largest trim step, monotonic | at most 2 LSB (project) | 1.76 LSB, monotonic | ss_cold |
+| NG1 margin at reset, code 15 | above 0 V (project) | 0.200 V | ss_cold |
+| Real-number model's trimmed ratio against transistors | at most 2 % | 0.014 % | tt |
+| Logic bench around the column model, failing cases | none | 0 of 35 | |
+| Controller output bits unknown after reset | none | 0 | |
+| Worst setup or hold slack of the routed controller, 5 % derate | at least 0 ns | 0.109 ns (hold, ff) | flow's ss and ff corners |
+| Routing DRC and antenna violations of the routed controller | none | none | |
+| Core DRC, LVS | clean, match | clean, match | |
+| Core area | reported | 4353 um2 | |
 
-In the whole column (sim bench, single runs on 2026-12-21 after the injector shield) the
-photocharge ratio after trim reads 1.597, 1.602 and 1.587 at tt, ss_cold and ff_hot,
-inside the function rows' 1.50 to 1.70, against injected ratios of 1.597, 1.599 and
-1.590 in the same runs. Before the shield the 8-unit group injected 1.64 to 1.66 times
-the charge of the 5-unit group through the couplings of each group's midpoint to the
-other group's bottom lines, and the photocharge ratio read 1.64 to 1.66
-(doc/notes/photocharge-ratio-gap.md, doc/notes/core-injector-shield.md). The
-feedback-off exposure ends 315 to 401 mV below reset, and a dark exposure after a
-shutter reset reads 2.7 to 2.8 mV. The sim bench takes 1745 to 1815 CPU seconds a
-corner on the extracted core. Over the 20 seeds at tt seven codes lie 2 or 3 LSB from
-their own best (doc/codes_mismatch.rst). The crossings are in doc/crossings.rst,
-the findings of the design reviews in doc/design_review.rst, and the design failures
-met on the way in doc/notes/. doc/operating_points.rst holds the first column's
-operating points and is not redone for the drawn core yet.
+The four planted faults (the injector groups exchanged in the column, NG2's top
+segment drawn long, NG1's gate on the CSY track, and the second pass's comparator
+polarity) are each caught. The feedback-off exposure ends 315 to 401 mV below reset, and
+a dark exposure after a shutter reset reads 2.7 to 2.8 mV. The sim bench took 770 to
+787 CPU seconds a corner in that run. The supply sweep is in doc/supply_sweep.rst, the
+crossings in doc/crossings.rst, the codes over mismatch seeds in doc/codes_mismatch.rst
+(from the drawing before the injector shield), the operating points in
+doc/operating_points.rst, the findings of the design reviews in doc/design_review.rst,
+and the design failures met on the way in doc/notes/. signoff/pending lists what is
+still open.
 
 ## Tools
 
