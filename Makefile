@@ -68,18 +68,19 @@ model-check: $(COSIM) deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(RUN_CORNER) --samples 0 $(foreach item,$(AT),--at $(item))
 
 # LAYOUT
-# Magic draws the core from the script into a fresh folder, which then replaces the
-# old one, so runs that read the GDS never see it missing. A Tcl error leaves no GDS.
+# Magic draws the core from the script into a fresh folder of its own, which then
+# replaces the old one, so runs that read the GDS never see it missing, and two make runs
+# that redraw it at once never write into the same folder. A Tcl error leaves no GDS.
 layout: $(LAYOUT)/lofic_core.gds
 
 $(LAYOUT)/lofic_core.gds: layout/lofic_core.tcl
-	rm -rf $(LAYOUT).new
-	mkdir -p $(LAYOUT).new
-	LAYOUT_OUT=$(LAYOUT).new $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofic_core.tcl \
-		< /dev/null > $(LAYOUT).new/magic.log 2>&1
-	@test -s $(LAYOUT).new/lofic_core.gds || { tail -n 5 $(LAYOUT).new/magic.log >&2; exit 1; }
-	rm -rf $(LAYOUT)
-	mv $(LAYOUT).new $(LAYOUT)
+	@mkdir -p $(BUILD)
+	@fresh=$$(mktemp -d $(BUILD)/layout.XXXXXX) && \
+	echo "magic: drawing layout/lofic_core.tcl into $$fresh" && \
+	LAYOUT_OUT=$$fresh $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofic_core.tcl \
+		< /dev/null > $$fresh/magic.log 2>&1; \
+	test -s $$fresh/lofic_core.gds || { tail -n 5 $$fresh/magic.log >&2; rm -rf $$fresh; exit 1; }; \
+	rm -rf $(LAYOUT) && mv $$fresh $(LAYOUT)
 
 # The core's own configuration runs DRC, LVS, the extraction and the strobe bench on the
 # extracted netlist; build/extracted/lofic_core.spice is the netlist that every bench of
