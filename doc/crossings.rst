@@ -26,8 +26,10 @@ bench at every code.
 Results
 -------
 
-Figures from one ``make crossings`` run on 2026-12-20, on the netlists and layout of
-the commit that added this file.
+Figures from one ``make crossings`` run on 2026-12-21 of commit f551017 (the shielded
+injector and the 12.2 um NG2 base of doc/notes/core-injector-shield.md). The signed-off
+corners tt and ff_hot are in the datasheet, from the clean-clone CI run of the same
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -38,81 +40,77 @@ the commit that added this file.
      - ff_hot_lowv
      - ff_hot_high
    * - Ratio at codes 0 and 15 (core)
-     - 1.580, 1.658
-     - 1.543, 1.626
-     - 1.542, 1.629
-     - 1.583, 1.673
+     - 1.560, 1.656
+     - 1.544, 1.641
+     - 1.543, 1.645
+     - 1.562, 1.667
    * - Largest trim step, monotonic (core)
-     - 1.82 LSB, yes
-     - 1.73 LSB, yes
-     - 1.61 LSB, yes
-     - 1.60 LSB, yes
+     - 1.76 LSB, yes
+     - 1.71 LSB, yes
+     - 1.58 LSB, yes
+     - 1.57 LSB, yes
    * - NG1 margin at reset, codes 0 and 15 (core)
-     - 0.283 V, 0.112 V
-     - 0.543 V, 0.389 V
-     - 0.427 V, 0.245 V
-     - 0.411 V, 0.197 V
+     - 0.393 V, 0.200 V
+     - 0.639 V, 0.468 V
+     - 0.546 V, 0.344 V
+     - 0.550 V, 0.313 V
    * - Search passes and code, trimmed ratio (cal)
-     - 4, 4, code 4, 1.597
-     - 10, 10, code 10, 1.597
-     - 9, 10, code 10, 1.599
-     - 8, 1, code 5, 1.609
+     - 7, 7, code 7, 1.599
+     - 8, 8, code 8, 1.595
+     - 8, 8, code 8, 1.598
+     - 8, 6, code 7, 1.604
    * - Exhaustive best code (core)
-     - 4
-     - 11
-     - 10
-     - 3
+     - 7
+     - 9
+     - 8
+     - 6
    * - Slowest strobe within 0.5 V of reset, strobes judged (settle)
-     - 172.7 ns, 18
-     - 217.1 ns, 15
-     - 238.7 ns, 15
-     - 197.1 ns, 18
+     - 159.7 ns, 18
+     - 200.1 ns, 15
+     - 221.7 ns, 15
+     - 182.9 ns, 18
    * - SG turn-on (settle)
-     - 38.2 ns
-     - 41.1 ns
-     - 50.4 ns
-     - 44.2 ns
+     - 36.4 ns
+     - 38.7 ns
+     - 47.9 ns
+     - 42.2 ns
    * - COL at the end of the settle record, and CSX there below reset (settle)
-     - 0.504 V, 0.459 V
-     - 0.266 V, 0.577 V
-     - 0.466 V, 0.575 V
-     - 0.749 V, 0.456 V
+     - 0.493 V, 0.470 V
+     - 0.252 V, 0.592 V
+     - 0.452 V, 0.590 V
+     - 0.737 V, 0.468 V
    * - Overflow INL (inl)
-     - 0.11 %
+     - 0.05 %
      - 0.06 %
-     - 0.07 %
-     - 0.09 %
-   * - LCG noise at 105 C (noise)
-     - 465 uV
-     - 513 uV
+     - 0.05 %
+     - 0.05 %
+   * - LCG noise at 105 C, switches at 4kT/R_on (noise)
+     - 471 uV
+     - 515 uV
      - 517 uV
      - 483 uV
    * - HCG gain, linearity, well (hcg)
      - 25.8 uV/e, 0.83 %, 4993 e
      - 27.2 uV/e, 1.48 %, 4993 e
      - 24.2 uV/e, 1.88 %, 1872 e
-     - 25.8 uV/e, 2.24 %, 2809 e
+     - 25.9 uV/e, 2.27 %, 2809 e
 
-At tt and ff_hot the core bench on the same extracted core (single ``signoff sim``
-runs of the core bench) reads codes 0 to 15 from 1.566 to 1.656 and from 1.545 to
-1.638, with largest steps of 1.63 and 1.54 LSB, monotonic, and NG1 margins at codes 0
-and 15 of 0.499 and 0.316 V (tt) and 0.729 and 0.542 V (ff_hot).
+Every search lands within 1 LSB of the exhaustive best, every trim curve is monotonic
+with no step above 2 LSB, and NG1 keeps at least 0.2 V of margin at code 15.
 
 Misses
 ------
 
-- The strobe settling misses 200 ns at ss_cold_low (217 ns) and ff_hot_lowv (239 ns).
-  The specification states the strobe row at the slow corner only, where it is met
-  (173 ns); at these crossings the CSY and stack-node capacitance of the drawn core,
-  which the re-centred trim enlarged (doc/notes/core-trim-recentred.md), sets the
-  tail. Listed in signoff/pending.
-- At ff_hot_high the two search passes landed at 8 and 1, so the published code 5
-  is 2 LSB from the best code 3, past the 1 LSB of the code_error row. The passes
-  disagree by seven codes here and by at most one at the other crossings; the cause
-  is not found yet. Listed in signoff/pending.
-- At ss_cold_low COL falls to 0.27 V at the end of the record, where CSX lies 0.58 V
+- The strobe settling misses 200 ns at ss_cold_low (200.1 ns) and ff_hot_lowv
+  (221.7 ns). The specification states the strobe row at the slow corner only, where it
+  is met (159.7 ns). Listed in signoff/pending.
+- At ss_cold_low COL falls to 0.25 V at the end of the record, where CSX lies 0.59 V
   below reset, beyond the 0.5 V range. COL inside the range is not printed by the
-  settle bench yet.
+  settle bench.
+
+Before the shield (the drawing of 2026-12-20) the slowest strobes were 172.7, 217.1,
+238.7 and 197.1 ns, and at ff_hot_high the passes landed at 8 and 1 with the code 2 LSB
+from the best; the shorter NG2 base and the corrected charge share closed the latter.
 
 The HCG figures are read after the first-cut measurement's change to separate the
 photodiode's coupling onto CSX from spilled charge; the HCG gain on the extracted
