@@ -19,7 +19,7 @@ MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := $(BUILD)/layout
 
-.PHONY: build deps sim cal model-check check codes-mismatch clean layout extract crossings sweep-supply
+.PHONY: build deps sim cal model-check check codes-mismatch clean layout extract crossings sweep-supply datasheet
 
 build: $(COSIM)
 
@@ -140,6 +140,20 @@ sweep-supply: $(COSIM) deps layout
 	mkdir -p $(SWEEP)
 	$(PYTHON) benches/sweep_supply.py $(SWEEP) $(JOBS); status=$$?; \
 		test -s $(SWEEP)/supply_sweep.rst && cp $(SWEEP)/supply_sweep.rst doc/supply_sweep.rst; exit $$status
+
+# DATASHEET
+# The figure table and the plots come from the run folders of a whole sign-off run (as
+# .ci/run leaves them in build/signoff) and from the supply sweep's record. RUN names
+# that run under the table.
+SIGNOFF_RUNS ?= $(BUILD)/signoff
+RUN          ?= signoff run of both configurations
+
+datasheet: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/figures.py "$(RUN)" $(SIGNOFF_RUNS)/lofic/spec $(SIGNOFF_RUNS)/lofic_core/spec \
+		> $(BUILD)/datasheet_figures.rst
+	mv $(BUILD)/datasheet_figures.rst doc/datasheet_figures.rst
+	$(PYTHON) doc/plots.py $(SIGNOFF_RUNS)/lofic/spec $(SWEEP)/sweep.csv doc/plots
 
 clean:
 	rm -rf $(BUILD)

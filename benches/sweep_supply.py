@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""VDD2 sweep of the column at the three corners' temperatures: python3 benches/sweep_supply.py OUT JOBS."""
+import argparse
 import csv
 import re
 import subprocess
@@ -218,7 +218,11 @@ def write_record(rows, path):
 
 
 def main():
-    out, jobs = Path(sys.argv[1]).resolve(), int(sys.argv[2])
+    parser = argparse.ArgumentParser(description="VDD2 sweep of the column at each corner's temperature")
+    parser.add_argument("out", type=Path, help="folder for the runs and the record")
+    parser.add_argument("jobs", type=int, help="cores for each signoff sim")
+    args = parser.parse_args()
+    out, jobs = args.out.resolve(), args.jobs
     out.mkdir(parents=True, exist_ok=True)
     rows = sweep(out, jobs)
     write_csv(rows, out / "sweep.csv")

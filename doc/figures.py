@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet figure table from sign-off runs: python3 doc/figures.py RUN_NAME SPEC_DIR [SPEC_DIR ...] > OUT.rst"""
+import argparse
 import csv
 import re
 import sys
@@ -124,7 +124,11 @@ def table(run_name, folders, configs=("signoff/lofic.toml", "signoff/lofic_core.
 
 
 def main():
-    print(table(sys.argv[1], sys.argv[2:]))
+    parser = argparse.ArgumentParser(description="datasheet figure table from sign-off runs")
+    parser.add_argument("run", help="the run's name, printed under the table")
+    parser.add_argument("spec", nargs="+", help="spec folders holding values.csv")
+    args = parser.parse_args()
+    print(table(args.run, args.spec))
 
 
 if __name__ == "__main__":

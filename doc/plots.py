@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run's folders: python3 doc/plots.py SPEC_DIR SWEEP_CSV OUT_DIR."""
+import argparse
 import csv
 import math
 import re
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -162,7 +161,12 @@ def snr(spec, out, corner="ff_hot", noise_corner="ff_hot_temp_105"):
 
 
 def main():
-    spec, sweep_csv, out = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run's folders")
+    parser.add_argument("spec", type=Path, help="the run's spec folder, as build/signoff/lofic/spec")
+    parser.add_argument("sweep_csv", type=Path, help="sweep.csv of make sweep-supply")
+    parser.add_argument("out", type=Path, help="folder for the PNG files")
+    args = parser.parse_args()
+    spec, sweep_csv, out = args.spec, args.sweep_csv, args.out
     out.mkdir(parents=True, exist_ok=True)
     ratio_curve(spec, out)
     extended_capacitance(spec, out)
