@@ -232,8 +232,8 @@ reported are printed and gate nothing.
 Curves
 ------
 
-The plots are made by ``python3 doc/plots.py SPEC_DIR SWEEP_CSV doc/plots`` from the
-run folders of the same run and from the supply sweep's record.
+``make datasheet`` makes the figure table above (doc/figures.py) and the plots below
+(doc/plots.py) from the run folders of the same run and from the supply sweep's record.
 
 .. image:: plots/ratio_vs_code.png
    :width: 480
