@@ -154,7 +154,8 @@ make check    # the unit tests (measurement code and the controller's own bench)
 
 CORNER is tt, ss or ff. A TEMP outside -40 to 105 C or a VDD2 outside 3.135 to
 3.465 V stops `make sim`, `make cal` and `make model-check` with an error before anything
-runs. The last three targets are too long for CI; `bash .ci/run` runs what CI runs.
+runs. `make sweep-supply`, `make crossings` and `make codes-mismatch` are too long for
+CI; `bash .ci/run` runs what CI runs.
 
 model/lofic_column_model.sv is the column's real-number model. The model bench sets its
 parameters from short block runs at the corner, which land in model.params in the run
