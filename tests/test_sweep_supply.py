@@ -61,3 +61,21 @@ def test_missing_run_folder_fails(tmp_path):
     point(tmp_path, "tt", 3.3, MODEL, "strobe_ns = 90\n")
     with pytest.raises(sweep_supply.SweepError):
         sweep_supply.judge(tmp_path, "tt", 3.0)
+
+
+def test_record_rows_read_back_from_the_csv(tmp_path):
+    rows = [{"corner": "tt", "temp": 27, "vdd2": 3.3, "code": 6, "best_code": 6, "cal_fail": 0,
+             "ratio_model": 1.5983, "strobe_ns": 192.3, "works": 1, "reason": "", "run": "build/sweep/tt_0"}]
+    sweep_supply.write_csv(rows, tmp_path / "sweep.csv")
+    back = sweep_supply.read_csv(tmp_path / "sweep.csv")
+    assert back[0]["code"] == 6 and back[0]["vdd2"] == pytest.approx(3.3)
+    assert back[0]["ratio_model"] == pytest.approx(1.5983) and "ratio_tr" not in back[0]
+
+
+def test_empty_or_garbled_csv_fails(tmp_path):
+    (tmp_path / "sweep.csv").write_text("corner,temp,vdd2\n")
+    with pytest.raises(sweep_supply.SweepError):
+        sweep_supply.read_csv(tmp_path / "sweep.csv")
+    (tmp_path / "sweep.csv").write_text("corner,temp,vdd2\ntt,27,three\n")
+    with pytest.raises(ValueError):
+        sweep_supply.read_csv(tmp_path / "sweep.csv")
