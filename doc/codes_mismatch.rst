@@ -9,12 +9,165 @@ the comparator, shifters and replica are schematics. Every figure is after trim.
 runs are too long for CI (about 7 CPU minutes a seed) and are recorded here, misses
 too. The mean LSB of the trim is about 0.006 in ratio at tt.
 
-These runs are of the drawing before the injector shield (doc/notes/core-injector-shield.md),
-whose 8-unit group injected about 3 % more than 8/5 of the 5-unit group's charge and
-whose NG2 base was 14.85 um. They have not been taken again on the shielded core.
+The tt seeds were taken again on the shielded core (doc/notes/core-injector-shield.md).
+The older runs below are of the drawing before it, whose 8-unit group injected about
+3 % more than 8/5 of the 5-unit group's charge and whose NG2 base was 14.85 um; the
+ss_cold and ff_hot seeds have not been taken again.
 
 tt, 20 seeds
 ------------
+
+Figures from one ``make codes-mismatch SEEDS_CORNERS=0`` run on 2026-12-21 on the
+shielded core (circuits and layout of commit 4dfb554, doc/notes/core-injector-shield.md).
+The ratio is the cal bench's check pair at the published code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Passes
+     - Code
+     - Best
+     - Error (LSB)
+     - Ratio
+   * - none
+     - 7, 7
+     - 7
+     - 7
+     - 0
+     - 1.5974
+   * - 1
+     - 6, 6
+     - 6
+     - 7
+     - 1
+     - 1.5930
+   * - 2
+     - 8, 5
+     - 7
+     - 7
+     - 0
+     - 1.5981
+   * - 3
+     - 9, 7
+     - 8
+     - 8
+     - 0
+     - 1.6066
+   * - 4
+     - 9, 7
+     - 8
+     - 7
+     - 1
+     - 1.6079
+   * - 5
+     - 4, 8
+     - 6
+     - 7
+     - 1
+     - 1.5874
+   * - 6
+     - 8, 7
+     - 8
+     - 7
+     - 1
+     - 1.6093
+   * - 7
+     - 8, 7
+     - 8
+     - 7
+     - 1
+     - 1.6038
+   * - 8
+     - 7, 7
+     - 7
+     - 7
+     - 0
+     - 1.5982
+   * - 9
+     - 7, 6
+     - 7
+     - 7
+     - 0
+     - 1.5973
+   * - 10
+     - 6, 6
+     - 6
+     - 8
+     - 2
+     - 1.5925
+   * - 11
+     - 6, 7
+     - 7
+     - 7
+     - 0
+     - 1.5992
+   * - 12
+     - 6, 6
+     - 6
+     - 7
+     - 1
+     - 1.5931
+   * - 13
+     - 5, 5
+     - 5
+     - 7
+     - 2
+     - 1.5907
+   * - 14
+     - 6, 7
+     - 7
+     - 7
+     - 0
+     - 1.5955
+   * - 15
+     - 8, 7
+     - 8
+     - 7
+     - 1
+     - 1.6104
+   * - 16
+     - 7, 7
+     - 7
+     - 7
+     - 0
+     - 1.5964
+   * - 17
+     - 6, 6
+     - 6
+     - 8
+     - 2
+     - 1.5895
+   * - 18
+     - 7, 7
+     - 7
+     - 8
+     - 1
+     - 1.5946
+   * - 19
+     - 6, 7
+     - 7
+     - 7
+     - 0
+     - 1.5995
+   * - 20
+     - 8, 6
+     - 7
+     - 7
+     - 0
+     - 1.5953
+
+Seeds 10, 13 and 17 publish a code 2 LSB from their own best; the other 17 lie within
+1 LSB, none raised CAL_FAIL and no pass ended at a code end. The trimmed ratios span
+1.5874 to 1.6104 (sigma 0.0066 over the mean, 0.42 %).
+
+Before the shield
+-----------------
+
+The runs below are of the drawing before the injector shield (2026-12-20).
+
+tt, 20 seeds, before the shield
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Figures from one ``make codes-mismatch`` run on 2026-12-20 on the netlists and layout
 of the commit that added this file. The ratio is the cal bench's check pair at the
@@ -165,8 +318,8 @@ after output storage (the StrongARM latch's own offset divided by the preamp's g
 and unequal switch injection), against about 0.5 mV at the pair per LSB now that the
 re-centred trim has a finer LSB. It stays listed in signoff/pending.
 
-ss_cold and ff_hot, 5 seeds each
---------------------------------
+ss_cold and ff_hot, 5 seeds each, before the shield
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The same run, at ss_cold and ff_hot. The run was stopped after three of the five
 ff_hot seeds to free the machine for the sign-off run, so seeds 4 and 5 at ff_hot were
