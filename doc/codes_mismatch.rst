@@ -159,7 +159,7 @@ The ratio is the cal bench's check pair at the published code.
 
 Seeds 10, 13 and 17 publish a code 2 LSB from their own best; the other 17 lie within
 1 LSB, none raised CAL_FAIL and no pass ended at a code end. The trimmed ratios span
-1.5874 to 1.6104 (sigma 0.0066 over the mean, 0.42 %).
+1.5874 to 1.6104, with a sigma of 0.0066, 0.41 % of their mean.
 
 Before the shield
 -----------------
