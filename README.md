@@ -82,8 +82,8 @@ run on 2026-12-21, which took 502 CPU seconds and 358 s of wall time on two thre
 
 doc/datasheet.rst holds every figure with its minimum, typical and maximum over the
 three corners, the pin table, the timing and the main curves. The figures below come
-from one `bash .ci/run` in a fresh clone of commit f551017 on 2026-12-21 (SIGNOFF PASS
-on both configurations, 1996 s), with the core as the extracted netlist of
+from one `bash .ci/run` in a fresh clone of commit 0d4c284 on 2026-12-21 (SIGNOFF PASS
+on both configurations, 1723 s on 8 cores), with the core as the extracted netlist of
 layout/lofic_core.tcl and the rest of the column as schematics. The cal, codes, model
 and sim benches calibrate first, so their figures are after trim; the inl, noise and
 power benches run at the fixed code 8, the settle bench at code 15 and the core bench at
@@ -114,11 +114,11 @@ every code, before trim.
 The four planted faults (the injector groups exchanged in the column, NG2's top
 segment drawn long, NG1's gate on the CSY track, and the second pass's comparator
 polarity) are each caught. The feedback-off exposure ends 315 to 401 mV below reset, and
-a dark exposure after a shutter reset reads 2.7 to 2.8 mV. The sim bench took 770 to
-787 CPU seconds a corner in that run. The supply sweep is in doc/supply_sweep.rst, the
+a dark exposure after a shutter reset reads 2.7 to 2.8 mV. The sim bench took 822 to 865
+CPU seconds a corner in that run (doc/notes/bench-cpu-threads-and-clock.md). The supply sweep is in doc/supply_sweep.rst, the
 crossings in doc/crossings.rst, the codes over mismatch seeds in doc/codes_mismatch.rst
-(from the drawing before the injector shield), the operating points in
-doc/operating_points.rst, the findings of the design reviews in doc/design_review.rst,
+(20 seeds at tt on the shielded core, 3 of them 2 LSB from their own best), the
+operating points in doc/operating_points.rst (before the shield), the findings of the design reviews in doc/design_review.rst,
 and the design failures met on the way in doc/notes/. signoff/pending lists what is
 still open.
 

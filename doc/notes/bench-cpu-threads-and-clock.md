@@ -40,6 +40,10 @@ behind vtime", five times in one cal run), which d_cosim cannot undo.
 The sim bench at tt, alone on one thread, took 1243 s with the pulse clock and 617 s with
 the sine (no RC). In the clean-clone CI run of commit f551017 the sim bench took 770 to
 787 CPU seconds a corner and the cal runs about 250, and the whole run took 1996 s.
+The column's circuit fault then aimed at a row that the cal bench runs at tt alone
+(ratio_trim_tt), where ratio_trim reran three cal runs on two cores, and the unit tests
+moved beside the sign-off. The clean-clone CI run of commit 0d4c284 took 1723 s, the sim
+bench 822 to 865 CPU seconds a corner.
 
 Figures: the cal deck's run.sp of that CI run copied and edited by hand (run folders not
 kept), and `signoff sim signoff/lofic.toml sim --corner tt --samples 0`.
