@@ -36,9 +36,11 @@ xb13 M8 B8 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * junction of an off PMOS in its group's driver n-well on VINJ. The operating point
 * puts it at VINJ, but after a power-up from zero it sits 0.55 to 0.69 V below VINJ,
 * as only that device's leakage pulls it up, and it steps down from wherever it sits.
-* The most it rises above VINJ is 0.23 V for a few nanoseconds, when the feedback
-* turns on under reset, which leaves the junction far from conduction. It adds about
-* 0.3 fF. The kit's p+ diode would do the same on silicon, but in ngspice it leaves
+* It rises above VINJ by 0.23 V for a few nanoseconds when the feedback turns on under
+* reset, far from the junction's conduction. At 105 C, when CSX lifts between strobes,
+* it can sit about 0.1 V above VINJ for microseconds, and the off PMOS's channel then
+* leaks enough to move the charge ratio by up to 0.9 % (doc/notes/photocharge-ratio-gap.md).
+* It adds about 0.3 fF. The kit's p+ diode would do the same on silicon, but in ngspice it leaves
 * the operating point singular at the midpoint, so the junction is drawn as an off
 * device.
 xk5 M5 VINJ VINJ VINJ sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.15 as=0.15 pd=1.5 ps=1.5
