@@ -75,8 +75,8 @@ The flow repairs and reports two corners, ss at -40 C and 1.60 V and ff at -40 C
 the port budgets against the mean clock arrival at the registers, and post_cts.tcl reads
 it again once the tree is built, ahead of the timing repair. CMP, PGOOD and CAL_REQ enter
 two-stage synchronisers, so their hold check is cut and their setup side is bounded at
-10 ns. The flow figures in Results are from one `signoff sim signoff/lofic.toml flow`
-run on 2026-12-21, which took 502 CPU seconds and 358 s of wall time on two threads.
+10 ns. The flow figures in Results are from the flow bench of the clean-clone CI run
+named there, where the flow took 429 CPU seconds.
 
 ## Results
 
