@@ -68,19 +68,21 @@ model-check: $(COSIM) deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(RUN_CORNER) --samples 0 $(foreach item,$(AT),--at $(item))
 
 # LAYOUT
-# Magic draws the core from the script into a fresh folder of its own, which then
-# replaces the old one, so runs that read the GDS never see it missing, and two make runs
-# that redraw it at once never write into the same folder. A Tcl error leaves no GDS.
-layout: $(LAYOUT)/lofic_core.gds
+# Magic draws each cell from its script into a fresh folder of its own. The GDS is then
+# renamed into build/layout, so runs that read it never see it missing, and two make
+# runs that redraw it at once never write into the same folder. A Tcl error leaves no GDS.
+DRAWN := lofic_core
 
-$(LAYOUT)/lofic_core.gds: layout/lofic_core.tcl
-	@mkdir -p $(BUILD)
-	@fresh=$$(mktemp -d $(BUILD)/layout.XXXXXX) && \
-	echo "magic: drawing layout/lofic_core.tcl into $$fresh" && \
-	LAYOUT_OUT=$$fresh $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lofic_core.tcl \
+layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
+
+$(LAYOUT)/%.gds: layout/%.tcl
+	@mkdir -p $(LAYOUT)
+	@fresh=$$(mktemp -d $(BUILD)/layout-$*.XXXXXX) && \
+	echo "magic: drawing layout/$*.tcl into $$fresh" && \
+	LAYOUT_OUT=$$fresh $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
 		< /dev/null > $$fresh/magic.log 2>&1; \
-	test -s $$fresh/lofic_core.gds || { tail -n 5 $$fresh/magic.log >&2; rm -rf $$fresh; exit 1; }; \
-	rm -rf $(LAYOUT) && mv $$fresh $(LAYOUT)
+	test -s $$fresh/$*.gds || { tail -n 5 $$fresh/magic.log >&2; rm -rf $$fresh; exit 1; }; \
+	mv -f $$fresh/$*.gds $@ && rm -rf $(LAYOUT)/$*.d && mv $$fresh $(LAYOUT)/$*.d
 
 # The core's own configuration runs DRC, LVS, the extraction and the strobe bench on the
 # extracted netlist; build/extracted/lofic_core.spice is the netlist that every bench of
