@@ -94,7 +94,7 @@ extract: $(COSIM) deps layout
 # CROSSINGS
 # Each block's shortest bench once at the crossings the ranges allow, next to ss_cold.
 # The table lands in build/crossings/spec/table.md; doc/crossings.rst records it.
-CROSSING_CORNERS := ss_cold,ss_cold_low,ff_hot_lowv,ff_hot_high
+CROSSING_CORNERS := ss_cold,ss_cold_low,ff_hot_lowv,ff_hot_high,ff_cold_high
 CROSSING_BENCHES := core settle inl hcg noise cal
 
 crossings: $(COSIM) deps layout
@@ -126,7 +126,7 @@ codes-mismatch: $(COSIM) deps layout
 	-$(SIGNOFF) sim $(MISMATCH)/codes_mismatch.toml codes --corner tt --samples $(SEEDS_TT) -j $(JOBS) \
 		--out $(MISMATCH)/tt
 	-test $(SEEDS_CORNERS) -eq 0 || $(SIGNOFF) sim $(MISMATCH)/codes_mismatch.toml codes \
-		--corner ss_cold,ff_hot --samples $(SEEDS_CORNERS) -j $(JOBS) --out $(MISMATCH)/corners
+		--corner ss_cold,ff_hot,ss_hot --samples $(SEEDS_CORNERS) -j $(JOBS) --out $(MISMATCH)/corners
 	$(PYTHON) benches/codes_table.py $(MISMATCH)/tt $(MISMATCH)/corners > $(BUILD)/codes_mismatch.md; \
 		status=$$?; cat $(BUILD)/codes_mismatch.md; exit $$status
 

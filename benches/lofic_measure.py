@@ -237,6 +237,11 @@ def range_strobes(t, v, edges, hold, tol, top, span, last):
     return inside
 
 
+def start_steps(t, v, strobes, before=5e-9):
+    """How far the node sits above its settled level just before each strobe's edge."""
+    return [float(np.interp(edge - before, t, v)) - level for edge, level, _ in strobes]
+
+
 # CODES
 
 def code_steps(ratios):
@@ -769,6 +774,7 @@ def _range_command(args):
     top = float(np.interp(args.top_at, t, v))
     inside = range_strobes(t, v, edges, args.hold, args.tol, top, args.span, args.last)
     lines = [_figure(f"{args.name}_ns", time * 1e9) for _, _, time in inside]
+    lines += [_figure(f"{args.name}_start_mv", start * 1e3) for start in start_steps(t, v, inside)]
     lines.append(_figure(f"{args.name}_count", len(inside)))
     lines.append(_figure(f"{args.name}_deepest_mv", (top - min(level for _, level, _ in inside)) * 1e3))
     return lines
@@ -776,8 +782,10 @@ def _range_command(args):
 
 def _steps_command(args):
     text = _read_text(args.file)
-    largest, rising = code_steps(code_ratios(text))
-    return [_figure("largest_step_lsb", largest), _figure("monotonic", int(rising))]
+    ratios = code_ratios(text)
+    largest, rising = code_steps(ratios)
+    return [_figure("largest_step_lsb", largest), _figure("monotonic", int(rising)),
+            _figure("best_code", best_code(ratios))]
 
 
 def _hcg_command(args):
@@ -868,7 +876,7 @@ def _parser():
     strobe_range.add_argument("--name", default="strobe")
     strobe_range.set_defaults(run=_range_command)
 
-    steps = commands.add_parser("steps", help="largest step and monotonicity of the code_ratio lines of a log")
+    steps = commands.add_parser("steps", help="largest step, monotonicity and best code of the code_ratio lines of a log")
     steps.add_argument("file")
     steps.set_defaults(run=_steps_command)
 

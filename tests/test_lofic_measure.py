@@ -475,6 +475,35 @@ def test_range_judges_strobes_inside(tmp_path, taus):
     assert float(figures["strobe_count"]) == 9
     assert float(figures["strobe_deepest_mv"]) == pytest.approx(495, abs=0.5)
 
+    # Each strobe's node sits at the last settled level, 55 mV above the new one.
+    starts = [float(line.split(" = ")[1]) for line in lines if line.startswith("strobe_start_mv = ")]
+    assert starts == pytest.approx([55.0] * 9, abs=0.1)
+
+
+def test_range_start_below_the_settled_level(tmp_path):
+    # In the microsecond before each strobe the node falls 80 mV, and the strobe settles it
+    # 55 mV below the last level. 5 ns before the edge it sits 24.6 mV below that level.
+    edges = [1e-6 + 2e-6 * k for k in range(11)]
+    t = np.linspace(0, 24e-6, 200001)
+    v = np.full_like(t, 2.0)
+    control = np.zeros_like(t)
+    level = 2.0
+    for edge in edges:
+        drift = (t >= edge - 1e-6) & (t < edge)
+        v[drift] = level - 0.08 * (t[drift] - edge + 1e-6) / 1e-6
+        after = t >= edge
+        start, level = level - 0.08, level - 0.055
+        v[after] = level + (start - level) * np.exp(-(t[after] - edge) / 20e-9)
+        control[(t >= edge) & (t < edge + 0.8e-6)] = 3.3
+    path = write_wrdata(tmp_path / "w.txt", t, v, control)
+    result = run_tool("range", path, "--top-at", 0.5e-6, "--span", 0.5, "--last", 0.05,
+                      "--hold", 0.9e-6, "--tol", 0.5e-3)
+    assert result.returncode == 0, result.stderr
+    starts = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()
+              if line.startswith("strobe_start_mv = ")]
+    assert len(starts) == 9
+    assert starts == pytest.approx([-24.6] * 9, abs=0.1)
+
 
 def test_range_short_of_the_bottom_fails(tmp_path):
     t, v, control, _ = strobe_range_record((10e-9,) * 8, 18e-6)
@@ -548,6 +577,19 @@ def test_steps_command_reads_the_log(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["largest_step_lsb"]) == pytest.approx(0.025 / (0.165 / 15), rel=1e-4)
     assert figures["monotonic"] == "1"
+
+
+@pytest.mark.parametrize("offset, best", [(1.506, 9), (1.494, 11)])
+def test_steps_command_best_code_either_side(tmp_path, offset, best):
+    # 1.506 + 0.01 code: 1.596 at code 9 lies nearer than 1.606 at 10. 1.494 + 0.01 code:
+    # 1.604 at code 11 lies nearer than 1.594 at 10, so neither side always wins.
+    text = "".join(f"code_ratio = {code} {offset + 0.01 * code:.6f}\n" for code in range(16))
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    result = run_tool("steps", path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["best_code"] == str(best)
 
 
 @pytest.mark.parametrize("text", [
