@@ -144,9 +144,9 @@ sweep-supply: $(COSIM) deps layout
 		test -s $(SWEEP)/supply_sweep.rst && cp $(SWEEP)/supply_sweep.rst doc/supply_sweep.rst; exit $$status
 
 # DATASHEET
-# The figure table and the plots come from the run folders of a whole sign-off run (as
-# .ci/run leaves them in build/signoff) and from the supply sweep's record. RUN names
-# that run under the table.
+# The figure table, the operating points and the plots come from the run folders of a
+# whole sign-off run (as .ci/run leaves them in build/signoff) and from the supply
+# sweep's record. RUN names that run under the tables.
 SIGNOFF_RUNS ?= $(BUILD)/signoff
 RUN          ?= signoff run of both configurations
 
@@ -155,6 +155,8 @@ datasheet: deps
 	$(PYTHON) doc/figures.py "$(RUN)" $(SIGNOFF_RUNS)/lofic/spec $(SIGNOFF_RUNS)/lofic_core/spec \
 		> $(BUILD)/datasheet_figures.rst
 	mv $(BUILD)/datasheet_figures.rst doc/datasheet_figures.rst
+	$(PYTHON) doc/operating_points.py "$(RUN)" $(SIGNOFF_RUNS)/lofic/spec > $(BUILD)/operating_points.rst
+	mv $(BUILD)/operating_points.rst doc/operating_points.rst
 	$(PYTHON) doc/plots.py $(SIGNOFF_RUNS)/lofic/spec $(SWEEP)/sweep.csv doc/plots
 
 clean:
