@@ -39,7 +39,13 @@ xs2_4 S2_3 NGT N1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 
 xs1_1 N1 NGT S1_1 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
 xs1_2 S1_1 NGT N0 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
 xs0_1 N0 NGT NB CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.0 ps=1.0
-xbase NB NGT CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12.2 ad=0.13 as=0.25 pd=1.0 ps=2.0
+xbase NB NGT NS2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12.2 ad=0.13 as=0.25 pd=1.0 ps=2.0
+
+* STACK FOOT SWITCH
+* Opens with the header, so the charge on NGT and the stack stays off CSY between
+* strobes. CMOS for the same reason as the bypasses.
+xfn NS2 FBEN CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xfp CSY FBENB NS2 NS2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * SEGMENT BYPASSES
 * A high FE opens the bypass and inserts the segment. The top switch sees NGT, close to
