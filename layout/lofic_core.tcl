@@ -43,6 +43,12 @@ set stack_high {
   s3_7 n 0.42 0.5  U
   s3_8 n 0.42 0.5  U
 }
+# stack foot switch: the NMOS left of the base in the stack's well, the PMOS in
+# row 1 in its own well on NS2
+set foot {
+  fn   n 1    0.5  U
+  fp   p 1    0.5  D
+}
 # NMOS bypasses in the stack's well, from NB up to N2
 set bypass_n {
   n0   n 2    0.5  U
@@ -314,9 +320,12 @@ set fx0 [expr {$px1 + $island_space}]
 row $sink $shift $row1
 row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
 row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
+set fp_x [expr {round(([ringx sgn R] + [ringx sw L]) * 50) / 100.0}]
+device fp p 1 0.5 D $fp_x $row1
 # The PMOS bypasses stand under the stack's nodes, so the row moves with the
-# stack's drawn length.
-set stack_length 0
+# stack's drawn length and with the foot NMOS left of it.
+set foot_gap 0.3
+set stack_length [expr {[lindex [pick $foot fn] 3] + 0.58 + $foot_gap}]
 foreach {name kind w l orient} [concat $stack_low $stack_high] {
   set stack_length [expr {$stack_length + $l}]
 }
@@ -330,7 +339,8 @@ set inv_x0 [expr {[ringx p0 R] + 0.145 + $driver_gap}]
 set nb_x0 [expr {$fx0 + 3.0}]
 set nb_x1 [series $bypass_n $nb_x0 $row2]
 set tap_a [expr {$nb_x1 + 0.605}]
-set ng2_x0 [expr {$nb_x1 + 1.21}]
+set fn_x1 [series [pick $foot fn] [expr {$nb_x1 + 1.21}] $row2]
+set ng2_x0 [expr {$fn_x1 + $foot_gap}]
 set low_x1 [series $stack_low $ng2_x0 $row2]
 set tap_b [expr {$low_x1 + 0.605}]
 set ng2_x1 [series $stack_high [expr {$low_x1 + 1.21}] $row2]
@@ -359,7 +369,7 @@ fill_island $fx0 $fx1 [list \
 # Horizontal m2 between row 1 and row 2. Nets that share a track lie apart in x;
 # each track runs between the outermost of its drops.
 set track [dict create \
-  COL 2.5 NGT 2.5 SFS 3.2 N2 3.2 FD 3.9 N0 3.9 CSY 4.6 CSX 5.3 VDD2 5.3 \
+  COL 2.5 NS2 2.5 NGT 2.5 SFS 3.2 N2 3.2 FD 3.9 N0 3.9 CSY 4.6 CSX 5.3 VDD2 5.3 \
   NB 6.0 N1 6.7 FEB0 7.4 FEB1 8.1 FEB2 8.8]
 set drops [dict create]
 proc t {net} {global track; return [dict get $track $net]}
@@ -427,7 +437,6 @@ drop CSY [sdx ycl L] [sdmid ycl]
 # stack, taps and NMOS bypasses down to the mid tracks
 drop CSY $tap_a [sdmid base]
 drop CSY $tap_b [sdmid base]
-drop CSY [sdx base L] [sdmid base]
 drop NB [sdx base R] [sdmid base]
 drop N0 [sdx s0_1 R] [sdmid base]
 drop N0 [sdx s1_1 L] [sdmid base]
@@ -437,6 +446,38 @@ drop NB [sdx n0 L] [sdmid n0]
 drop N0 [sdx n0 R] [sdmid n0]
 drop N1 [sdx n1 R] [sdmid n0]
 drop N2 [sdx n2 R] [sdmid n0]
+
+# STACK FOOT SWITCH
+# The NMOS takes CSY from the tap beside it and shares NS2 with the base by a jumper.
+# The PMOS in row 1 ties its well to NS2. FBEN climbs to m3 at the source switch's
+# gate and comes down onto the NMOS gate; FBENB leaves the header's gate on m3 and
+# runs under row 1 to the PMOS gate.
+rect m1 $tap_a [expr {[sdmid fn] - 0.15}] [sdx fn L] [expr {[sdmid fn] + 0.15}]
+jumper fn base
+drop NS2 [sdx fn R] [sdmid fn]
+ringtie fp R
+drop CSY [sdx fp L] [sdmid fp]
+drop NS2 [sdx fp R] [sdmid fp]
+
+set yfb [expr {[gy sw] + 0.65}]
+set yfn [expr {[gy fn] + 0.55}]
+vwire m1 [devget fn x] [gy fn] $yfn
+foreach {x y} [list [devget sw x] $yfb [devget fn x] $yfn] {
+  via via1 $x $y
+  via via2 $x $y
+}
+hwire m3 $yfb [devget sw x] [expr {[devget fn x] + 0.15}] 0.3
+vwire m3 [devget fn x] $yfb $yfn 0.3
+
+set ybar [expr {$row1 - 6.1}]
+set yhd [expr {[gy hd] + 0.7}]
+via via1 [devget hd x] $yhd
+via via2 [devget hd x] $yhd
+vwire m3 [devget hd x] $ybar $yhd 0.3
+hwire m3 $ybar [expr {[devget fp x] - 0.15}] [expr {[devget hd x] + 0.15}] 0.3
+vwire m1 [devget fp x] [gy fp] $ybar
+via via1 [devget fp x] $ybar
+via via2 [devget fp x] $ybar
 
 # NG2 gates joined through their pads, then down to NGT beside the stack
 set xg [expr {$ng2_x1 + 1.2}]
