@@ -46,7 +46,7 @@ set stack_high {
 # stack foot switch: the NMOS left of the base in the stack's well, the PMOS in
 # row 1 in its own well on NS2
 set foot {
-  fn   n 1    0.5  U
+  fn   n 1    0.5  D
   fp   p 1    0.5  D
 }
 # NMOS bypasses in the stack's well, from NB up to N2
@@ -339,7 +339,9 @@ set inv_x0 [expr {[ringx p0 R] + 0.145 + $driver_gap}]
 set nb_x0 [expr {$fx0 + 3.0}]
 set nb_x1 [series $bypass_n $nb_x0 $row2]
 set tap_a [expr {$nb_x1 + 0.605}]
-set fn_x1 [series [pick $foot fn] [expr {$nb_x1 + 1.21}] $row2]
+# The foot NMOS turns its gate pad down and stands 0.31 um low, so its diffusion
+# centres on the base's and the FBEN via stays below the well window.
+set fn_x1 [series [pick $foot fn] [expr {$nb_x1 + 1.21}] [expr {$row2 - 0.31}]]
 set ng2_x0 [expr {$fn_x1 + $foot_gap}]
 set low_x1 [series $stack_low $ng2_x0 $row2]
 set tap_b [expr {$low_x1 + 0.605}]
@@ -450,17 +452,17 @@ drop N2 [sdx n2 R] [sdmid n0]
 # STACK FOOT SWITCH
 # The NMOS takes CSY from the tap beside it and shares NS2 with the base by a jumper.
 # The PMOS in row 1 ties its well to NS2. FBEN climbs to m3 at the source switch's
-# gate and comes down onto the NMOS gate; FBENB leaves the header's gate on m3 and
-# runs under row 1 to the PMOS gate.
+# gate and meets the NMOS gate under the window; FBENB leaves the header's gate on
+# m3 and runs under row 1 to the PMOS gate.
 rect m1 $tap_a [expr {[sdmid fn] - 0.15}] [sdx fn L] [expr {[sdmid fn] + 0.15}]
 jumper fn base
-drop NS2 [sdx fn R] [sdmid fn]
+drop NS2 [sdx base L] [sdmid base]
 ringtie fp R
 drop CSY [sdx fp L] [sdmid fp]
 drop NS2 [sdx fp R] [sdmid fp]
 
 set yfb [expr {[gy sw] + 0.65}]
-set yfn [expr {[gy fn] + 0.55}]
+set yfn [expr {[gy fn] - 0.55}]
 vwire m1 [devget fn x] [gy fn] $yfn
 foreach {x y} [list [devget sw x] $yfb [devget fn x] $yfn] {
   via via1 $x $y
