@@ -320,12 +320,15 @@ set fx0 [expr {$px1 + $island_space}]
 row $sink $shift $row1
 row [pick $pixel {sel tg sgn}] [expr {[ringx ol R] + 0.545}] $row1
 row [pick $feedback {sw ng1 ycl}] [expr {$fx0 + 2.54}] $row1
+# The foot PMOS stands midway between the pixel switches and NG1's source switch,
+# rounded onto the grid.
 set fp_x [expr {round(([ringx sgn R] + [ringx sw L]) * 50) / 100.0}]
-device fp p 1 0.5 D $fp_x $row1
+lassign [pick $foot fp] name kind w l orient
+device fp $kind $w $l $orient $fp_x $row1
 # The PMOS bypasses stand under the stack's nodes, so the row moves with the
 # stack's drawn length and with the foot NMOS left of it.
 set foot_gap 0.3
-set stack_length [expr {[lindex [pick $foot fn] 3] + 0.58 + $foot_gap}]
+set stack_length [expr {[lindex [pick $foot fn] 3] + 2 * 0.29 + $foot_gap}]
 foreach {name kind w l orient} [concat $stack_low $stack_high] {
   set stack_length [expr {$stack_length + $l}]
 }
@@ -452,7 +455,7 @@ drop N2 [sdx n2 R] [sdmid n0]
 # STACK FOOT SWITCH
 # The NMOS takes CSY from the tap beside it and shares NS2 with the base by a jumper.
 # The PMOS in row 1 ties its well to NS2. FBEN climbs to m3 at the source switch's
-# gate and meets the NMOS gate under the window; FBENB leaves the header's gate on
+# gate and meets the NMOS gate under the window. FBENB leaves the header's gate on
 # m3 and runs under row 1 to the PMOS gate.
 rect m1 $tap_a [expr {[sdmid fn] - 0.15}] [sdx fn L] [expr {[sdmid fn] + 0.15}]
 jumper fn base
