@@ -317,7 +317,7 @@ CORE_CELL = "lofic_core"
 
 # Gate and the two channel nets of each switch, as the noise deck names them. The deck's
 # source isw_NAME sits across the same two nets. The bench's code 8 turns the three
-# lower NG2 bypasses on.
+# lower NG2 bypasses on, and the feedback's strobe the stack's foot.
 SWITCHES = {
     "sel": ("sel", "xcore.xpix.sfs", "col"),
     "fben": ("fben", "xcore.ns1", "vfbs"),
@@ -325,6 +325,7 @@ SWITCHES = {
     "bypass0": ("xcore.xfb.feb0", "xcore.xfb.n0", "xcore.xfb.nb"),
     "bypass1": ("xcore.xfb.feb1", "xcore.xfb.n1", "xcore.xfb.n0"),
     "bypass2": ("xcore.xfb.feb2", "xcore.xfb.n2", "xcore.xfb.n1"),
+    "foot": ("fben", "xcore.xfb.ns2", "xcore.csy"),
 }
 
 # ngspice's floor on a logarithm, and the slopes within which its noise integration

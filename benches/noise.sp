@@ -28,6 +28,7 @@ isw_sg xcore.fd xcore.csx dc 0 ac 0
 isw_bypass0 xcore.xfb.n0 xcore.xfb.nb dc 0 ac 0
 isw_bypass1 xcore.xfb.n1 xcore.xfb.n0 dc 0 ac 0
 isw_bypass2 xcore.xfb.n2 xcore.xfb.n1 dc 0 ac 0
+isw_foot xcore.xfb.ns2 xcore.csy dc 0 ac 0
 
 .control
 * One thread a run: the runs themselves go in parallel.
@@ -51,7 +52,7 @@ print all
 * SWITCH TRANSFERS
 * Same grid as the read noise above.
 alter iprobe acmag=0
-foreach name sel fben sg bypass0 bypass1 bypass2
+foreach name sel fben sg bypass0 bypass1 bypass2 foot
   alter isw_$name acmag=1
   ac dec 10 1k 1g
   let transfer = mag(v(col))

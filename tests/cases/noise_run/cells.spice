@@ -94,7 +94,9 @@ X89 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=1 w=1
 X90 xfb_n0 FE1 xfb_n1 xfb_n1 sky130_fd_pr__pfet_g5v0d10v5 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 X91 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=1 w=1
 X92 xfb_n0 xfb_feb0 xfb_nb csy sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5
-X93 xfb_nb xfb_ngt csy csy sky130_fd_pr__nfet_g5v0d10v5 ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=14.85
+X140 xfb_ns2 FBEN csy csy sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X141 xfb_ns2 FBENB csy xfb_ns2 sky130_fd_pr__pfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X93 xfb_nb xfb_ngt xfb_ns2 csy sky130_fd_pr__nfet_g5v0d10v5 ad=0.0609 pd=0.71 as=0.1218 ps=1.42 w=0.42 l=14.85
 X94 xfb_s3_4 xfb_ngt xfb_s3_5 csy sky130_fd_pr__nfet_g5v0d10v5 ad=0.0609 pd=0.71 as=0.0609 ps=0.71 w=0.42 l=0.5
 X95 m8 xinj_b8 sky130_fd_pr__cap_mim_m3_1 l=1 w=1
 X96 VSS INJ8 xinj_b8 VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.5

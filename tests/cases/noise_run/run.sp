@@ -11,10 +11,11 @@ isw_sg xcore.fd xcore.csx dc 0 ac 0
 isw_bypass0 xcore.xfb_n0 xcore.xfb_nb dc 0 ac 0
 isw_bypass1 xcore.xfb_n1 xcore.xfb_n0 dc 0 ac 0
 isw_bypass2 xcore.xfb_n2 xcore.xfb_n1 dc 0 ac 0
+isw_foot xcore.xfb_ns2 xcore.csy dc 0 ac 0
 .control
 set sqrnoise
 op
-foreach name sel fben sg bypass0 bypass1 bypass2
+foreach name sel fben sg bypass0 bypass1 bypass2 foot
   alter isw_$name acmag=1
 end
 .endc

@@ -9,9 +9,8 @@ Reads are not affected, because CSX floats and the next strobe or the readout, b
 with the feedback on, return it to the value its charge sets. The strobe settling
 figure includes the larger step each strobe starts from.
 
-Not fixed in this cut. The candidate fix is a switch between NG2's source and CSY, in
-the isolated well, opened together with the NG1 source switch, so that NG2's charge
-stays off CSY.
+Fixed by a switch between NG2's source and CSY, in the isolated well, opened with the
+header and NG1's source switch (strobe-off-charge-foot-switch.md).
 
 Figures: short runs of the column and core benches at tt on the schematic at codes 0,
 8 and 15, not kept.
