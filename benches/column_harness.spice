@@ -18,9 +18,16 @@ rfbs vfbs_s vfbs 1k
 rinj vinj_s vinj 1k
 ibn vdd2 ibn pwl(0 0 {t2on+1n} 0 {t2on+1u} 2u)
 ibp vdd2 ibp pwl(0 0 {t2on+1n} 0 {t2on+1u} 4u)
-ibr vdd2 ibr pwl(0 0 {t2on+1n} 0 {t2on+1u} 4u)
 rbn ibn 0 100meg
 rbp ibp 0 100meg
+
+* REPLICA BIAS
+* IBR is the reference's 0.489 V over a high-poly resistor of the replica's own type,
+* mirrored in, so the replica's IBR x R holds over the resistor's corners and temperature.
+vrefr refr 0 pwl(0 0 {t2on+1n} 0 {t2on+1u} 0.489)
+xrref refr refs 0 sky130_fd_pr__res_high_po w=0.35 l=122
+vrefs refs 0 0
+fibr vdd2 ibr vrefs 1
 rbr ibr 0 100meg
 
 * CLOCK AND TIMING

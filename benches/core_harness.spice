@@ -15,8 +15,16 @@ vfbs vfbs_s 0 0.1
 rinj vinj_s vinj 1k
 vinj vinj_s 0 {vinjv}
 ibn vdd2 ibn 2u
-ibr vdd2 ibr 4u
 rbn ibn 0 100meg
+
+* REPLICA BIAS
+* IBR is the sensor reference's 0.489 V over a high-poly resistor of the replica's own
+* type, mirrored in. The replica's IBR x R then holds over the resistor's corners and
+* temperature. A fixed 4 uA cost NG1 0.2 V of its margin at reset at ss_hot.
+vrefr refr 0 0.489
+xrref refr refs 0 sky130_fd_pr__res_high_po w=0.35 l=122
+vrefs refs 0 0
+fibr vdd2 ibr vrefs 1
 rbr ibr 0 100meg
 
 * CONTROL DRIVERS

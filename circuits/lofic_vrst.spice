@@ -8,10 +8,10 @@ xpd PG PG VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps
 xpm VRST PG VDD2 VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 2 um long for mirror accuracy
 
 * OVERDRIVE RESISTOR
-* VRST = VFBS + Vgs(replica) + 4 uA x R. The resistor's drop holds nearly constant over
-* temperature while the replica's overdrive at its low current density grows with it,
-* so NG1's overdrive at reset changes far less from -40 C to 105 C than with the
-* replica alone. 350 squares of high-resistance poly, about 115 kOhm.
+* VRST = VFBS + Vgs(replica) + IBR x R. IBR must come from a reference voltage over a
+* high-poly resistor of this type, so the drop stays at 0.489 V over the resistor's
+* corners and temperature, and NG1's overdrive at reset moves only with the replica's
+* small overdrive at its low current density. 349 squares, about 122 kOhm.
 xrov VRST RG VSS sky130_fd_pr__res_high_po w=0.35 l=122
 
 * NG1 REPLICA
