@@ -21,10 +21,14 @@ xcasc_n ampp VSS drainp VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9
 * LOADS
 * Poly loads, because a triode MOS load of this value has about 50 fF of gate-to-channel
 * capacitance and settles too slowly after XFER closes.
-* At 630 kOhm the gain fell to 17 at ff_hot; 800 kOhm gives 21 there and still leaves the
-* cascodes about 0.1 V at ss_cold.
-xload_p ampp VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=110 $ 800 kOhm, 1.4 V at 1.7 uA
-xload_n ampn VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=110 $ 800 kOhm, 1.4 V at 1.7 uA
+* For l = 85 the kit's ngspice library gives 486 kOhm at 27 C (540 at -40 C, 438 at
+* 105 C), while the continuous models that the sign-off simulates give 627 kOhm with no
+* temperature coefficient (811 kOhm for the earlier l = 110). At l = 110 the loads lifted
+* the outputs to 1.6 V at ss_hot, the cascodes left saturation and the gain fell to 4.
+* At l = 85 the extracted gain to the stored outputs is 17.9 (tt), 24.0 (ss_cold),
+* 12.8 (ff_hot) and 15.7 (ss_hot). Each load is drawn as eight 10.625 um bars in series.
+xload_p ampp VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=85 $ 627 kOhm, 1.07 V at 1.7 uA
+xload_n ampn VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=85 $ 627 kOhm, 1.07 V at 1.7 uA
 
 * SWING CLAMP
 * A fully steered tail would lift one output to about 2.7 V and leave the pair slow to
@@ -35,14 +39,19 @@ xclamp_n ampn ampn ampp VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87
 * SAMPLING CAPACITORS
 * The top plates carry only two switches while the drops are taken, so nearly all of
 * each drop at COL is held there.
-xcap_a topa bota sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF
-xcap_b topb botb sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF
+* Each capacitor is two units on either side of the axis of one common-centroid row.
+xcap_a1 topa bota sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
+xcap_a2 topa bota sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
+xcap_b1 topb botb sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
+xcap_b2 topb botb sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
 
 * BOTTOM-PLATE HOLD
 * Once SA or SB opens the bottom plate is held here, not left floating, so the sampled
 * drop keeps the whole series capacitance (about 300 fF) when it meets the gates.
-xhold_a bota VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF
-xhold_b botb VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF
+xhold_a1 bota VSS sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
+xhold_a2 bota VSS sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
+xhold_b1 botb VSS sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
+xhold_b2 botb VSS sky130_fd_pr__cap_mim_m3_1 w=12.02 l=12.02 $ 300 fF
 
 * TRANSFER
 * The gates stay cut from the samples until both are held, so the pair's tail, which
@@ -67,24 +76,4 @@ xsw_sb botb SB COL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12
 xsw_aza topa AZA IBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low injection
 xsw_azb topb AZB IBP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, low injection
 
-* PARASITICS
-cbot_a bota VSS 30f $ MIM bottom plate to substrate, 5 % of CA
-cbot_b botb VSS 30f $ MIM bottom plate to substrate, 5 % of CB
-cbot_op ampp VSS 4f $ MIM bottom plate to substrate, 5 % of the store
-cbot_on ampn VSS 4f $ MIM bottom plate to substrate, 5 % of the store
-cwire_col COL VSS 10f
-cwire_inp inp VSS 5f
-cwire_inn inn VSS 5f
-cwire_topa topa VSS 5f
-cwire_topb topb VSS 5f
-cwire_bota bota VSS 5f
-cwire_botb botb VSS 5f
-cwire_drainp drainp VSS 3f
-cwire_drainn drainn VSS 3f
-cwire_ampp ampp VSS 10f
-cwire_ampn ampn VSS 10f
-cwire_outp OUTP VSS 5f
-cwire_outn OUTN VSS 5f
-cwire_tail tail VSS 3f
-cwire_ibp IBP VSS 5f
 .ends lofic_preamp
