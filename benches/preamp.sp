@@ -2,7 +2,7 @@ preamp: gain to the stored outputs and settling of the offset store over one sea
 * The level shifters drive the controls as in the column; they run as schematic.
 .include ../circuits/lofic_levelshift.spice
 .param vddv={vdd} vddlv={vddl} tc=100n t0=3
-.param col_reset=1.2 col_drop=0.18 diff=0
+.param col_reset=1.2 col_drop=0.18 diff=0 $ COL near the core's reset level, a typical drop
 .param drop_a={col_drop+diff/2} drop_b={col_drop-diff/2}
 
 * SUPPLIES AND BIAS
@@ -97,7 +97,8 @@ save xpre.inp xpre.inn outp outn xpre.ampp xpre.ampn azo xfer
 *
 * The gain comes from two runs with the differential drop at -2 and +2 mV, so the
 * pair's offset and the charge that XFER and AZO leave cancel. Each run prints the
-* differences at the pair's gates and at the stored outputs just before LATCH.
+* differences at the pair's gates and at the stored outputs just before LATCH; their
+* mean at the gates is the offset that the two samples bring to the pair.
 let run = 0
 while run < 2
   if run = 0
@@ -138,7 +139,9 @@ let pair_span = $pair_high_value - $pair_low_value
 let out_span = $out_high_value - $out_low_value
 let gain_value = out_span / pair_span
 let pair_span_mv = pair_span * 1e3
+let pair_offset_mv = ($pair_high_value + $pair_low_value) * 0.5e3
 echo pair_span_mv = $&pair_span_mv
+echo pair_offset_mv = $&pair_offset_mv
 echo gain = $&gain_value
 rusage time
 .endc

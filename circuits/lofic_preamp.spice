@@ -25,7 +25,7 @@ xcasc_n ampp VSS drainp VDD2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9
 * 105 C), while the continuous models that the sign-off simulates give 627 kOhm with no
 * temperature coefficient (811 kOhm for the earlier l = 110). At l = 110 the loads lifted
 * the outputs to 1.6 V at ss_hot, the cascodes left saturation and the gain fell to 4.
-* At l = 85 the extracted gain to the stored outputs is 17.9 (tt), 24.0 (ss_cold),
+* At l = 85 the extracted gain to the stored outputs is 17.8 (tt), 23.9 (ss_cold),
 * 12.8 (ff_hot) and 15.7 (ss_hot). Each load is drawn as eight 10.625 um bars in series.
 xload_p ampp VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=85 $ 627 kOhm, 1.07 V at 1.7 uA
 xload_n ampn VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=85 $ 627 kOhm, 1.07 V at 1.7 uA

@@ -39,11 +39,15 @@ set track_pitch 0.8
 # MIM tabs then cross none of CA's tracks, and only CB's three switch drops do.
 set mirrored {topa topb bota botb OUTP OUTN ampp ampn inp inn drainn drainp}
 set samples {topa topb bota botb}
+# CB's switch drops cross four more tracks than CA's on their way up, so CA's top
+# track runs on past both ends to carry the same load. Trim it on the simulated
+# offset at the pair, not on summed capacitances.
+set trim {topa 5.5}
 set channels {
   CB {VSS ampn VSS.1 ampp VSS.2 VDD2 pbias drainp drainn tail}
   CM {pbias VDD2 VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 IBP XFER AZO AZB AZA SB SA}
   CT {COL pbias IBP VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 OUTN VSS.4 OUTP VSS.5
-      bota VSS.6 topa VSS.7 botb VSS.8 topb VSS.9}
+      bota VSS.6 topa VSS.7 botb VSS.8 topb VSS.9 VSS.10}
 }
 set channel_y0 [dict create CB 9.0 CM 29.6]
 # The NMOS row stands 3.05 um above CM's top track, CT 0.95 um above the row's rings,
@@ -357,7 +361,7 @@ proc mim {x size top bottom} {
   set xb [expr {$x + $size / 2.0 < 0 ? $x + 1.0 : $x + $size - 1.0}]
   set xt [expr {$x + $size / 2.0 < 0 ? $x + $size - 1.0 : $x + 1.0}]
   # hold units' bottom plates land on the top shield and cross no other track
-  if {$bottom eq "VSS"} {set bottom VSS.9}
+  if {$bottom eq "VSS"} {set bottom VSS.10}
   set yb [t CT $bottom]
   set yt [t CT $top]
   vwire m3 $xb $yb [expr {$y_mim + 0.5}] 0.6
@@ -391,12 +395,12 @@ proc gap_after {name} {global cap_x cap_gap; lassign [dict get $cap_x $name] x s
 # bottom plates cannot be shielded on m3, which must keep 1.2 um from them.
 foreach name [lrange $cap_row 0 end-1] {
   set xg [gap_after $name]
-  set yv [t CT VSS.9]
+  set yv [t CT VSS.10]
   vwire m4 $xg $yv [expr {$y_mim + $unit_cap}] 0.5
   via via3 $xg $yv
   via via2 $xg $yv
   square m3 $xg $yv 0.5
-  mark CT VSS.9 $xg
+  mark CT VSS.10 $xg
 }
 
 # RISERS
@@ -422,6 +426,10 @@ dict for {key xs_net} $drops {
     set twin [dict get $drops $chan:[lindex $mirrored [expr {$i ^ 1}]]]
     set lo [expr {min($lo, -[tcl::mathfunc::max {*}$twin] - 0.2)}]
     set hi [expr {max($hi, -[tcl::mathfunc::min {*}$twin] + 0.2)}]
+  }
+  if {[dict exists $trim $net]} {
+    set lo [expr {$lo - [dict get $trim $net]}]
+    set hi [expr {$hi + [dict get $trim $net]}]
   }
   hwire m2 [t {*}[split $key :]] $lo $hi
   if {[dict exists $extent $chan]} {
