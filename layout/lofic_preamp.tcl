@@ -26,8 +26,8 @@ set load_bars 8
 set load_bar_l 10.625
 
 # FLOORPLAN
-# Loads at the bottom, then channel CB, the PMOS row, channel CM, the NMOS row,
-# channel CT and the MIM row on top. Strips drop to the channel on the side away
+# Loads at the bottom, then the LOW channel, the PMOS row, the MID channel, the NMOS
+# row, the TOP channel and the MIM row. Strips drop to the channel on the side away
 # from their gate pads; nets in more than one channel climb on m3 risers.
 set y_load 0.0
 set y_p 22.1
@@ -44,18 +44,18 @@ set samples {topa topb bota botb}
 # offset at the pair, not on summed capacitances.
 set trim {topa 5.5}
 set channels {
-  CB {VSS ampn VSS.1 ampp VSS.2 VDD2 pbias drainp drainn tail}
-  CM {pbias VDD2 VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 IBP XFER AZO AZB AZA SB SA}
-  CT {COL pbias IBP VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 OUTN VSS.4 OUTP VSS.5
+  LOW {VSS ampn VSS.1 ampp VSS.2 VDD2 pbias drainp drainn tail}
+  MID {pbias VDD2 VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 IBP XFER AZO AZB AZA SB SA}
+  TOP {COL pbias IBP VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 OUTN VSS.4 OUTP VSS.5
       bota VSS.6 topa VSS.7 botb VSS.8 topb VSS.9 VSS.10}
 }
-set channel_y0 [dict create CB 9.0 CM 29.6]
-# The NMOS row stands 3.05 um above CM's top track, CT 0.95 um above the row's rings,
-# and the MIM row 1.9 um above CT, so its via stacks keep 1.2 um from the plates.
-set cm_top [expr {29.6 + ([llength [dict get $channels CM]] - 1) * $track_pitch}]
-set y_n [expr {$cm_top + 3.05}]
-dict set channel_y0 CT [expr {$y_n + 3.4}]
-set y_mim [expr {[dict get $channel_y0 CT] + ([llength [dict get $channels CT]] - 1) * $track_pitch + 1.9}]
+set channel_y0 [dict create LOW 9.0 MID 29.6]
+# The NMOS row stands 3.05 um above MID's top track, TOP 0.95 um above the row's rings,
+# and the MIM row 1.9 um above TOP, so its via stacks keep 1.2 um from the plates.
+set mid_top [expr {29.6 + ([llength [dict get $channels MID]] - 1) * $track_pitch}]
+set y_n [expr {$mid_top + 3.05}]
+dict set channel_y0 TOP [expr {$y_n + 3.4}]
+set y_mim [expr {[dict get $channel_y0 TOP] + ([llength [dict get $channels TOP]] - 1) * $track_pitch + 1.9}]
 
 # HELPERS
 proc um {v} {return [format %.3fum $v]}
@@ -143,6 +143,8 @@ proc ringy {name side} {
   return [expr {[devget $name y] + ($side eq "B" ? -$off : $off)}]
 }
 proc half {name} {return [expr {[ringx $name R] + 0.145 - [devget $name x]}]}
+# the same before the device is drawn
+proc outer {nf l} {return [expr {$nf * ($l + 0.29) / 2.0 + 0.815}]}
 
 # CHANNELS
 # Every net has one m2 track in each channel it uses; a track runs between the
@@ -217,13 +219,13 @@ for {set k 0} {$k < $nfing} {incr k} {
 }
 set pair_edge [expr {$nfing * $fpitch / 2.0 + 0.2}]
 
-set casc_x [expr {$pair_edge + 1.2 + 1.46}]
+set casc_x [expr {$pair_edge + 1.2 + [outer 1 1]}]
 device casc_p p 10 1 U [expr {-$casc_x}] $y_p
 device casc_n p 10 1 U $casc_x $y_p
 set x [expr {-$casc_x - [half casc_p] - 0.4}]
-device pdiode p 2 4 U [expr {$x - (2 * 4.29 / 2.0 + 0.815)}] $y_p 1 2
+device pdiode p 2 4 U [expr {$x - [outer 2 4]}] $y_p 1 2
 set x [expr {$casc_x + [half casc_n] + 0.4}]
-device tail p 2 4 U [expr {$x + (13 * 4.29 / 2.0 + 0.815)}] $y_p 1 13
+device tail p 2 4 U [expr {$x + [outer 13 4]}] $y_p 1 13
 
 # One n-well round the whole row, which holds every PMOS on VDD2
 rect nwell [expr {[ringx pdiode L] - 0.5}] [expr {$y_p - 7.2}] [expr {[ringx tail R] + 0.5}] [expr {$y_p + 7.0}]
@@ -236,7 +238,7 @@ set left {azon n 0.42 0.5 clamp_n n 3 1 xa n 0.42 0.5 aza n 0.42 0.5 sa n 0.42 0
 foreach {list dir} [list $right 1 $left -1] {
   set edge [expr {[half diode] + 0.4}]
   foreach {name kind w l} $list {
-    set h [expr {$l / 2.0 + 0.96}]
+    set h [outer 1 $l]
     device $name $kind $w $l D [expr {$dir * ($edge + $h)}] $y_n
     set edge [expr {$edge + 2 * $h + 0.4}]
   }
@@ -250,7 +252,6 @@ proc draw_load {name x} {
   set p [dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] \
     [list l $load_bar_l nx $load_bars guard 1]]
   sky130::sky130_fd_pr__res_xhigh_po_0p35_draw $p
-  select top cell
   save lofic_preamp_$name
   load lofic_preamp
   box values [um $x] [um $y_load] [um $x] [um $y_load]
@@ -267,7 +268,7 @@ proc bar {x0 j} {
 }
 set ring_half [expr {(($load_bars - 1) * $bar_pitch + 0.35 + 0.96 + 0.17) / 2.0}]
 set ring_top [expr {$y_load + ($load_bar_l + 4.16 + 0.96 + 0.17) / 2.0}]
-foreach {x0 inner outer} [list [expr {-$load_x}] [expr {$load_bars - 1}] 0 $load_x 0 [expr {$load_bars - 1}]] {
+foreach x0 [list [expr {-$load_x}] $load_x] {
   for {set j 0} {$j < $load_bars - 1} {incr j} {
     set y [expr {$j % 2 ? $end_y : -$end_y}]
     rect m1 [expr {[bar $x0 $j] - 0.125}] [expr {$y_load + $y - 0.5}] [expr {[bar $x0 [expr {$j + 1}]] + 0.125}] [expr {$y_load + $y + 0.5}]
@@ -275,18 +276,18 @@ foreach {x0 inner outer} [list [expr {-$load_x}] [expr {$load_bars - 1}] 0 $load
 }
 set ampn_end [bar [expr {-$load_x}] [expr {$load_bars - 1}]]
 set ampp_end [bar $load_x 0]
-drop CB ampn $ampn_end [expr {$y_load + $end_y}]
-drop CB ampp $ampp_end [expr {$y_load + $end_y}]
-drop CB VSS [bar [expr {-$load_x}] 0] [expr {$y_load + $end_y}]
-drop CB VSS [bar $load_x [expr {$load_bars - 1}]] [expr {$y_load + $end_y}]
+drop LOW ampn $ampn_end [expr {$y_load + $end_y}]
+drop LOW ampp $ampp_end [expr {$y_load + $end_y}]
+drop LOW VSS [bar [expr {-$load_x}] 0] [expr {$y_load + $end_y}]
+drop LOW VSS [bar $load_x [expr {$load_bars - 1}]] [expr {$y_load + $end_y}]
 foreach x0 [list [expr {-$load_x}] $load_x] {
   set xr [expr {$x0 + ($x0 < 0 ? -$ring_half : $ring_half)}]
   via mcon $xr $ring_top
-  drop CB VSS $xr $ring_top
+  drop LOW VSS $xr $ring_top
 }
 
 # PAIR WIRING
-# Gates up to CM, strips down to CB. Each dummy's gate joins its outer strip on the
+# Gates up to MID, strips down to LOW. Each dummy's gate joins its outer strip on the
 # tail, so the dummy is shorted on every terminal but the well.
 set strip_top [expr {$y_p - 0.18 + $pair_w / 2.0}]
 foreach {k side x} $pair_fingers {
@@ -296,7 +297,7 @@ foreach {k side x} $pair_fingers {
     rect m1 [expr {$x + $dir * 0.51}] [expr {$strip_top - 0.2}] $x [expr {[gy $name] + 0.115}]
     continue
   }
-  drop CM [dict get {A inp B inn} $side] $x [gy $name]
+  drop MID [dict get {A inp B inn} $side] $x [gy $name]
 }
 for {set j 0} {$j <= $nfing} {incr j} {
   set x [expr {($j - $nfing / 2.0) * $fpitch}]
@@ -306,44 +307,44 @@ for {set j 0} {$j <= $nfing} {incr j} {
     set side [lindex $pair_units [expr {$j / 2 - 1}]]
     set net [expr {$side eq "A" ? "drainn" : "drainp"}]
   }
-  drop CB $net $x [sdmid f1]
+  drop LOW $net $x [sdmid f1]
 }
 
 # PMOS WIRING
 foreach {name source drain} {casc_p drainn ampn casc_n drainp ampp} {
-  drop CM VSS [devget $name x] [gy $name]
+  drop MID VSS [devget $name x] [gy $name]
 }
-drop CB drainn [strip casc_p 1] [sdmid casc_p]
-drop CB ampn [strip casc_p 0] [sdmid casc_p]
-drop CB drainp [strip casc_n 0] [sdmid casc_n]
-drop CB ampp [strip casc_n 1] [sdmid casc_n]
-ringdrop casc_p L B CB VDD2
-ringdrop casc_n R B CB VDD2
+drop LOW drainn [strip casc_p 1] [sdmid casc_p]
+drop LOW ampn [strip casc_p 0] [sdmid casc_p]
+drop LOW drainp [strip casc_n 0] [sdmid casc_n]
+drop LOW ampp [strip casc_n 1] [sdmid casc_n]
+ringdrop casc_p L B LOW VDD2
+ringdrop casc_n R B LOW VDD2
 foreach {name nf drain} {pdiode 2 pbias tail 13 tail} {
-  for {set k 0} {$k < $nf} {incr k} {drop CM pbias [gatex $name $k] [gy $name]}
+  for {set k 0} {$k < $nf} {incr k} {drop MID pbias [gatex $name $k] [gy $name]}
   for {set j 0} {$j <= $nf} {incr j} {
-    drop CB [expr {$j % 2 ? $drain : "VDD2"}] [strip $name $j] [sdmid $name]
+    drop LOW [expr {$j % 2 ? $drain : "VDD2"}] [strip $name $j] [sdmid $name]
   }
 }
-ringdrop pdiode L B CB VDD2
-ringdrop tail R B CB VDD2
+ringdrop pdiode L B LOW VDD2
+ringdrop tail R B LOW VDD2
 
 # NMOS WIRING
-# Gates down to CM, strips up to CT, rings to VSS in CT.
+# Gates down to MID, strips up to TOP, rings to VSS in TOP.
 foreach {name gate left right} {
   sa SA bota COL  sb SB COL botb  aza AZA topa IBP  azb AZB IBP topb
   xa XFER inp topa  xb XFER topb inn  azop AZO IBP OUTP  azon AZO OUTN IBP
   clamp_n ampn ampn ampp  clamp_p ampp ampn ampp  sink IBP VSS pbias} {
-  drop CM $gate [devget $name x] [gy $name]
-  drop CT $left [strip $name 0] [sdmid $name]
-  drop CT $right [strip $name 1] [sdmid $name]
-  ringdrop $name [expr {[devget $name x] < 0 ? "L" : "R"}] T CT VSS
+  drop MID $gate [devget $name x] [gy $name]
+  drop TOP $left [strip $name 0] [sdmid $name]
+  drop TOP $right [strip $name 1] [sdmid $name]
+  ringdrop $name [expr {[devget $name x] < 0 ? "L" : "R"}] T TOP VSS
 }
-for {set k 0} {$k < 8} {incr k} {drop CM IBP [gatex diode $k] [gy diode]}
+for {set k 0} {$k < 8} {incr k} {drop MID IBP [gatex diode $k] [gy diode]}
 for {set j 0} {$j <= 8} {incr j} {
-  drop CT [expr {$j % 2 ? "IBP" : "VSS"}] [strip diode $j] [sdmid diode]
+  drop TOP [expr {$j % 2 ? "IBP" : "VSS"}] [strip diode $j] [sdmid diode]
 }
-ringdrop diode L T CT VSS
+ringdrop diode L T TOP VSS
 
 # MIM ROW
 # Bottom plates on m3 with a tab down to their track; top plates on m4 with a stub
@@ -362,16 +363,16 @@ proc mim {x size top bottom} {
   set xt [expr {$x + $size / 2.0 < 0 ? $x + $size - 1.0 : $x + 1.0}]
   # hold units' bottom plates land on the top shield and cross no other track
   if {$bottom eq "VSS"} {set bottom VSS.10}
-  set yb [t CT $bottom]
-  set yt [t CT $top]
+  set yb [t TOP $bottom]
+  set yt [t TOP $top]
   vwire m3 $xb $yb [expr {$y_mim + 0.5}] 0.6
   via via2 $xb $yb
-  mark CT $bottom $xb
+  mark TOP $bottom $xb
   vwire m4 $xt $yt [expr {$y_mim + 0.5}] 0.6
   via via3 $xt $yt
   via via2 $xt $yt
   square m3 $xt $yt 0.5
-  mark CT $top $xt
+  mark TOP $top $xt
 }
 set span [expr {-$cap_gap}]
 foreach name $cap_row {
@@ -395,24 +396,24 @@ proc gap_after {name} {global cap_x cap_gap; lassign [dict get $cap_x $name] x s
 # bottom plates cannot be shielded on m3, which must keep 1.2 um from them.
 foreach name [lrange $cap_row 0 end-1] {
   set xg [gap_after $name]
-  set yv [t CT VSS.10]
+  set yv [t TOP VSS.10]
   vwire m4 $xg $yv [expr {$y_mim + $unit_cap}] 0.5
   via via3 $xg $yv
   via via2 $xg $yv
   square m3 $xg $yv 0.5
-  mark CT VSS.10 $xg
+  mark TOP VSS.10 $xg
 }
 
 # RISERS
 # Under the middle of a unit or in a gap, clear of the tabs and stubs.
-riser ampn  [gap_after hold_b1] {CB CM CT}
-riser ampp  [gap_after cap_b2] {CB CM CT}
-riser inp   [middle cap_b1] {CM CT}
-riser inn   [middle cap_b2] {CM CT}
-riser VSS   [gap_after store_n] {CB CM CT}
-riser pbias [middle hold_b1] {CB CM CT}
-riser IBP   [middle hold_b2] {CM CT}
-riser VDD2  [middle hold_a2] {CB CM}
+riser ampn  [gap_after hold_b1] {LOW MID TOP}
+riser ampp  [gap_after cap_b2] {LOW MID TOP}
+riser inp   [middle cap_b1] {MID TOP}
+riser inn   [middle cap_b2] {MID TOP}
+riser VSS   [gap_after store_n] {LOW MID TOP}
+riser pbias [middle hold_b1] {LOW MID TOP}
+riser IBP   [middle hold_b2] {MID TOP}
+riser VDD2  [middle hold_a2] {LOW MID}
 
 # TRACKS
 # Shields span their channel and join its VSS track through an m1 strap at the left end.
@@ -454,7 +455,7 @@ foreach {chan nets} $channels {
 }
 
 # PORTS
-foreach {chan net} {CT COL CT IBP CT OUTP CT OUTN CT VSS CB VDD2 CM SA CM SB CM AZA CM AZB CM AZO CM XFER} {
+foreach {chan net} {TOP COL TOP IBP TOP OUTP TOP OUTN TOP VSS LOW VDD2 MID SA MID SB MID AZA MID AZB MID AZO MID XFER} {
   set xs_net [dict get $drops $chan:$net]
   tag $net m2 [tcl::mathfunc::min {*}$xs_net] [t $chan $net]
 }
