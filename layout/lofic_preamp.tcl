@@ -311,9 +311,7 @@ for {set j 0} {$j <= $nfing} {incr j} {
 }
 
 # PMOS WIRING
-foreach {name source drain} {casc_p drainn ampn casc_n drainp ampp} {
-  drop MID VSS [devget $name x] [gy $name]
-}
+foreach name {casc_p casc_n} {drop MID VSS [devget $name x] [gy $name]}
 drop LOW drainn [strip casc_p 1] [sdmid casc_p]
 drop LOW ampn [strip casc_p 0] [sdmid casc_p]
 drop LOW drainp [strip casc_n 0] [sdmid casc_n]

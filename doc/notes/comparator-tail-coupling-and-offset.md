@@ -53,6 +53,7 @@ are low and kT/q is high. A DC sweep of the pair and its loads alone put the gai
 28 (tt), 28 to 32 (ss_cold) and 21 (ff_hot) with 800 kOhm, with the cascodes still
 saturated at ss_cold. Wider pairs (75 and 100 um2) and narrower or wider cascodes changed
 the ff_hot figure by less than 1, so we kept the 50 um2 pair. The loads are now 800 kOhm.
+They were later shortened to 85 um for the ss_hot corner (doc/notes/preamp-loads-ss-hot.md).
 
 ## Settling of the offset store
 
