@@ -60,6 +60,20 @@ The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
 doc/lofic_core.png`. The drawn core takes 4353 um2 (signoff/lofic_core.toml, the
 layout of this commit).
 
+## Drawn preamp
+
+lofic_preamp is drawn by layout/lofic_preamp.tcl, which `make layout` also runs, into
+build/layout/lofic_preamp.gds. The PMOS pair is a common-centroid array of fingers with a
+shorted dummy at each end, its cascodes and loads are mirrored about the same axis, and
+CA, CB and their hold capacitors share one common-centroid MIM row with the two offset
+stores on the axis. signoff/lofic_preamp.toml holds DRC, LVS and the gain to the stored
+outputs on the extracted preamp alone, while signoff/lofic.toml still simulates the
+preamp's schematic. doc/notes/preamp-drawn.md gives the figures.
+
+![lofic_preamp](doc/lofic_preamp.png)
+
+The drawn preamp takes 11891 um2 (signoff/lofic_preamp.toml, the layout of this commit).
+
 ## Controller flow
 
 `python3 flow/run.py build/flow` runs the stock OpenROAD flow (OpenROAD-flow-scripts in
@@ -128,7 +142,8 @@ The project needs ngspice 45 with Verilator 5 (for d_cosim through `ngspice vlng
 Icarus Verilog, Magic, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
 `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD and Yosys) for the
 controller's flow, and `signoff`, the sign-off command of this machine. `signoff run
-signoff/lofic.toml` and `signoff run signoff/lofic_core.toml` judge the design. Only a
+signoff/lofic.toml`, `signoff run signoff/lofic_core.toml` and `signoff run
+signoff/lofic_preamp.toml` judge the design. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the list in signoff/pending.
 
