@@ -102,8 +102,12 @@ ten fingers and xpair_p six. LVS fails on the pair's widths.
 ## Open
 
 - The gain is under the plan's 20 at tt, ff_hot and ss_hot after extraction.
-- signoff/lofic.toml still simulates the preamp's schematic (now with the 85 um loads and
-  without the wire estimates); the column's benches have not been run on the extracted
+- signoff/lofic.toml still simulates the preamp's schematic, now with the 85 um loads and
+  without the wire estimates. With it the cal bench (extracted core, no mismatch) gives
+  code 7 with passes 7 and 7 and a ratio of 1.598 at tt (build/sim-cal-preamp85), code 8
+  with passes 7 and 8 and 1.601 at ff_hot, and code 15 with passes 15 and 15 and 1.595 at
+  ss_hot (build/sim-cal-preamp85-corners), CAL_FAIL 0 in each. Code 15 at ss_hot is the
+  end of the range and was not looked into here. No column bench has run on the extracted
   preamp.
 - The MIM row has no dummy units at its ends, so CA's outer units see the row's edge.
 - The bottom two bands are mostly empty beside the loads, and the tail's 13 fingers widen
