@@ -90,8 +90,10 @@ Pins
      - preamp tail reference
    * - IBR
      - bias
-     - 4 uA
-     - reset-level replica reference (sets VRST)
+     - 4 uA at tt
+     - reset-level replica reference (sets VRST); a reference voltage of 0.489 V over a
+       0.35 x 122 um res_high_po, so that IBR times the replica's resistor stays at
+       0.489 V over the resistor's corners and temperature
    * - COL
      - analog out
      - 0.5 to 1.1 V

@@ -41,8 +41,11 @@ extension ratio, to 1.60 from -40 C to 105 C. It runs at power-up and on a reque
 | lofic_ctrl | rtl/lofic_ctrl.sv | calibration search and timing pass-through |
 
 The photodiode is a bench model (benches/lofic_pd.spice), outside the IP. The bench
-biases are VFBS = 0.1 V, VINJ = 2.5 V, VTGL = 1.1 V, IBN = 2 uA, IBP = 4 uA and
-IBR = 4 uA.
+biases are VFBS = 0.1 V, VINJ = 2.5 V, VTGL = 1.1 V, IBN = 2 uA and IBP = 4 uA. IBR
+must be a reference voltage over a resistor of the replica's own type (0.489 V over a
+0.35 x 122 um res_high_po, 4 uA at tt), so that IBR times the replica's resistor holds
+over the resistor's corners and temperature (doc/notes/ng1-window-reference-current.md).
+The benches model it that way.
 
 ## Drawn core
 
