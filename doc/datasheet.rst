@@ -269,3 +269,5 @@ not simulated as a whole: the HCG gain and well from the hcg bench, the LCG gain
 inl bench's slope at COL, shot noise, and read noise from the noise bench (the LCG read
 noise in full, and for HCG the .noise part at COL without the kT/C terms, which the HCG
 read's double sampling removes).
+
+.. include:: plots/snr.rst

@@ -215,9 +215,9 @@ Found during the first cut
    * - Turning the strobe off lets NG2's gate charge flow onto CSY, which lifts CSX by
        0.1 to 0.25 V between strobes.
      - minor
-     - Open (doc/notes/strobe-off-charge-on-csy.md). The charge returns at the next
-       strobe and at readout, which keep FBEN on, so reads are not affected.
-     - settle bench (included in ``strobe_ns``)
+     - A switch at the stack's foot opens with the header, so the charge stays off CSY
+       (doc/notes/strobe-off-charge-foot-switch.md). See case 23 below.
+     - settle bench (``strobe_start_mv``, ``strobe_ns``)
 
 Review of the first column
 --------------------------
@@ -314,3 +314,68 @@ involved.
      - tests/test_lofic_measure.py; inl bench
      - met
 
+
+Review of the signed-off column
+-------------------------------
+
+The signed-off column's run folders, and one run of the same benches at corners that
+no configuration named, were read at review. The lock then gained a fourth corner,
+ss_hot (ss, 105 C, 3.135 V, resistors and capacitors high). Figures are from the runs
+named in each row, on the extracted core and the extracted preamp, after trim where a
+code is involved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 20
+     - The strobe row is judged at ss_cold alone, where settling is fastest (160 ns),
+       while the same bench read 192 ns at tt, 217 ns at ff_hot and 249 ns at ss_hot.
+     - serious
+     - A switch at the NG2 stack's foot keeps NG2's charge off CSY between strobes
+       (doc/notes/strobe-off-charge-foot-switch.md), and the replica's reference
+       current follows its resistor (doc/notes/ng1-window-reference-current.md).
+     - row ``settle_strobe_corners`` (settle bench at the four corners); ``make
+       crossings`` (doc/crossings.rst)
+     - STATUS20
+   * - 21
+     - At ss_hot the trim runs out: NG1 at code 15 sits 46 mV inside triode at reset,
+       codes 11 to 15 read 1.596 to 1.602, both passes end at code 15 and the largest
+       step is 2.1 LSB.
+     - serious
+     - IBR is a reference voltage over a resistor of the replica's own type, so IBR
+       times R no longer rises with the resistor's corner and temperature
+       (doc/notes/ng1-window-reference-current.md).
+     - rows ``ng1_saturated_code0`` and ``ng1_saturated_code15`` at 0.1 V,
+       ``best_code_inside``, ``trim_step``, ``pass_at_end_corners`` (core and cal
+       benches at the four corners)
+     - STATUS21
+   * - 22
+     - Over 20 seeds at tt three codes are 2 LSB from their own best. The output store
+       leaves the StrongARM's offset, about 1.1 mV at the pair against a code of about
+       0.5 mV.
+     - serious
+     - STATUS22FIX
+     - ``make codes-mismatch`` (doc/codes_mismatch.rst); signoff/lofic_latch.toml
+     - STATUS22
+   * - 23
+     - Each strobe starts 40 to 220 mV above its settled level, because NG2's channel
+       charge lifts CSY when the header opens.
+     - minor
+     - The stack's foot switch opens with the header.
+     - settle bench (``strobe_start_mv`` for every judged strobe)
+     - STATUS23
+   * - 28
+     - The fourth corner adds about a third to each corner's runs, and the extracted
+       comparator slows every bench that holds it.
+     - serious for CI
+     - Mismatch seeds of the codes bench and the crossings stay outside CI as make
+       targets; each bench prints its CPU time.
+     - ``.ci/run`` wall time in a fresh clone
+     - STATUS28
