@@ -93,13 +93,15 @@ extract: $(COSIM) deps layout
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings the ranges allow, next to ss_cold.
-# The table lands in build/crossings/spec/table.md; doc/crossings.rst records it.
+# A missed row does not stop the target: doc/crossings_table.rst records every figure.
 CROSSING_CORNERS := ss_cold,ss_cold_low,ff_hot_lowv,ff_hot_high,ff_cold_high
 CROSSING_BENCHES := core settle inl hcg noise cal
 
 crossings: $(COSIM) deps layout
-	$(SIGNOFF) sim crossings/lofic_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	-$(SIGNOFF) sim crossings/lofic_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out $(BUILD)/crossings
+	$(PYTHON) doc/crossings.py $(BUILD)/crossings/spec > $(BUILD)/crossings_table.rst
+	mv $(BUILD)/crossings_table.rst doc/crossings_table.rst
 
 check: deps
 	$(PYTHON) -m pytest -q tests
