@@ -71,7 +71,7 @@ model-check: $(COSIM) deps layout
 # Magic draws each cell from its script into a fresh folder of its own. The GDS is then
 # renamed into build/layout, so runs that read it never see it missing, and two make
 # runs that redraw it at once never write into the same folder. A Tcl error leaves no GDS.
-DRAWN := lofic_core
+DRAWN := lofic_core lofic_latch
 
 layout: $(foreach cell,$(DRAWN),$(LAYOUT)/$(cell).gds)
 
