@@ -116,6 +116,7 @@ repeat 2
     set source_center = "$&center_next"
     set coarse_up = "$&up_trip"
     set coarse_down = "$&down_trip"
+    set coarse_share = "$&store_pass"
   end
   set pass = 1
 end
@@ -155,14 +156,18 @@ if midn_precharged lt lowest
   let lowest = midn_precharged
 end
 let precharge_mv = abs(vddl_level - lowest) * 1e3
-let cin_ff = 80 * (1 / store_pass - 1)
+* The store's share comes from the coarse pass's 200 mV. Over the fine pass's 6 mV it
+* read from 0.750 to 0.793 across the 20 seeds at tt, as any shift of the floating
+* inputs between the ends of the span counts in full.
+let share = $coarse_share
+let cin_ff = 80 * (1 / share - 1)
 echo offset_mv = $&offset_mv
 echo offset_abs_mv = $&offset_abs_mv
 echo hysteresis_mv = $&hysteresis_mv
 echo coarse_offset_mv = $&coarse_offset_mv
 echo decision_ns = $&decision_ns
 echo precharge_mv = $&precharge_mv
-echo store_pass = $&store_pass
+echo store_pass = $&share
 echo cin_ff = $&cin_ff
 rusage time
 .endc

@@ -35,7 +35,7 @@ extension ratio, to 1.60 from -40 C to 105 C. It runs at power-up and on a reque
 | lofic_sink | circuits/lofic_sink.spice | self-cascode 2 uA column sink |
 | lofic_vrst | circuits/lofic_vrst.spice | twelve NG1 copies under a 115 kOhm poly resistor that set VRST, 0.5 pF decoupling |
 | lofic_preamp | circuits/lofic_preamp.spice | sampling capacitors with held bottom plates, transfer switches, PMOS pair, output offset store |
-| lofic_latch | circuits/lofic_latch.spice | StrongARM latch and SR latch (1.8 V) |
+| lofic_latch | circuits/lofic_latch.spice | StrongARM latch with an 8 um2 a side input pair, isolation inverters and SR latch (1.8 V) |
 | lofic_levelshift | circuits/lofic_levelshift.spice | 1.8 V to VDD2 shifter with a selectable low rail and matched OUT and OUTB |
 | lofic_core, lofic_column | circuits/lofic_core.spice, circuits/lofic_column.spice | .include levels above the leaves |
 | lofic_ctrl | rtl/lofic_ctrl.sv | calibration search and timing pass-through |
@@ -59,6 +59,18 @@ signoff/lofic_core.toml holds DRC, LVS and the strobe settling on the core alone
 The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
 doc/lofic_core.png`. The drawn core takes 4353 um2 (signoff/lofic_core.toml, the
 layout of this commit).
+
+## Drawn latch
+
+lofic_latch is drawn by layout/lofic_latch.tcl, which `make layout` runs beside the core's
+script. The NMOS and PMOS rows stand with four m2 channels round them, each half of the
+latch the mirror image of the other, and the input pair is drawn A B B A across the centre
+line between shorted dummies. signoff/lofic_latch.toml holds DRC, LVS and the latch's own
+rows on its extracted netlist: the offset over 20 fixed seeds at tt, the systematic offset
+at every corner, the decision time, the store's share at the inputs and the precharge.
+doc/notes/latch-offset.md gives the figures.
+
+![lofic_latch](doc/lofic_latch.png)
 
 ## Controller flow
 
@@ -128,7 +140,8 @@ The project needs ngspice 45 with Verilator 5 (for d_cosim through `ngspice vlng
 Icarus Verilog, Magic, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
 `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD and Yosys) for the
 controller's flow, and `signoff`, the sign-off command of this machine. `signoff run
-signoff/lofic.toml` and `signoff run signoff/lofic_core.toml` judge the design. Only a
+signoff/lofic.toml`, `signoff run signoff/lofic_core.toml` and `signoff run
+signoff/lofic_latch.toml` judge the design. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the list in signoff/pending.
 
