@@ -97,4 +97,7 @@ to 19.4 mV.
   at tt, because setb and resetb carry about 28 fF of wiring each. A tighter floorplan
   would win most of it back.
 - The column's configuration still simulates the latch's schematic; it gets the layout
-  key once the column is run against the drawn latch.
+  key once the column is run against the drawn latch. With the new schematic the cal
+  bench at tt publishes code 7 with a trimmed ratio of 1.5974 and no CAL_FAIL
+  (`signoff sim signoff/lofic.toml cal --corner tt --samples 0`, build/latch-colcal,
+  extracted core). The other corners and the seeds of the column were not run again.
