@@ -35,7 +35,7 @@ extension ratio, to 1.60 from -40 C to 105 C. It runs at power-up and on a reque
 | lofic_sink | circuits/lofic_sink.spice | self-cascode 2 uA column sink |
 | lofic_vrst | circuits/lofic_vrst.spice | twelve NG1 copies under a 115 kOhm poly resistor that set VRST, 0.5 pF decoupling |
 | lofic_preamp | circuits/lofic_preamp.spice | sampling capacitors with held bottom plates, transfer switches, PMOS pair, output offset store |
-| lofic_latch | circuits/lofic_latch.spice | StrongARM latch and SR latch (1.8 V) |
+| lofic_latch | circuits/lofic_latch.spice | StrongARM latch with an 8 um2 a side input pair, isolation inverters and SR latch (1.8 V) |
 | lofic_levelshift | circuits/lofic_levelshift.spice | 1.8 V to VDD2 shifter with a selectable low rail and matched OUT and OUTB |
 | lofic_core, lofic_column | circuits/lofic_core.spice, circuits/lofic_column.spice | .include levels above the leaves |
 | lofic_ctrl | rtl/lofic_ctrl.sv | calibration search and timing pass-through |
@@ -70,12 +70,27 @@ build/layout/lofic_preamp.gds. The PMOS pair is a common-centroid array of finge
 shorted dummy at each end, its cascodes and loads are mirrored about the same axis, and
 CA, CB and their hold capacitors share one common-centroid MIM row with the two offset
 stores on the axis. signoff/lofic_preamp.toml holds DRC, LVS and the gain to the stored
-outputs on the extracted preamp alone, while signoff/lofic.toml still simulates the
-preamp's schematic. doc/notes/preamp-drawn.md gives the figures.
+outputs on the extracted preamp alone, and signoff/lofic.toml gives it its layout key,
+so every column bench simulates the extracted preamp. doc/notes/preamp-drawn.md gives the figures.
 
 ![lofic_preamp](doc/lofic_preamp.png)
 
 The drawn preamp takes 11891 um2 (signoff/lofic_preamp.toml, the layout of this commit).
+
+## Drawn latch
+
+lofic_latch is drawn by layout/lofic_latch.tcl, which `make layout` runs beside the core's
+script. The NMOS and PMOS rows stand with four m2 channels round them, each half of the
+latch the mirror image of the other, and the input pair is drawn A B B A across the centre
+line between shorted dummies. signoff/lofic_latch.toml holds DRC, LVS and the latch's own
+rows on its extracted netlist: the offset over 20 fixed seeds at tt, the systematic offset
+at every corner, the decision time, the store's share at the inputs and the precharge.
+doc/notes/latch-offset.md gives the figures.
+
+![lofic_latch](doc/lofic_latch.png)
+
+signoff/lofic.toml gives the latch its layout key too, so the whole comparator runs
+extracted in every column bench.
 
 ## Controller flow
 
@@ -144,10 +159,9 @@ still open.
 The project needs ngspice 45 with Verilator 5 (for d_cosim through `ngspice vlnggen`),
 Icarus Verilog, Magic, GNU make, Python 3 with numpy and pytest, the SKY130 kit under
 `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD and Yosys) for the
-controller's flow, and `signoff`, the sign-off command of this machine. `signoff run
-signoff/lofic.toml`, `signoff run signoff/lofic_core.toml` and `signoff run
-signoff/lofic_preamp.toml` judge the design. Only a
-last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
+controller's flow, and `signoff`, the sign-off command of this machine. `signoff run` of
+signoff/lofic.toml, signoff/lofic_core.toml, signoff/lofic_preamp.toml and
+signoff/lofic_latch.toml judges the design. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the list in signoff/pending.
 
 ## Set-up and use
