@@ -3,6 +3,7 @@
 .include ../circuits/lofic_levelshift.spice
 .param vddv={vdd} vddlv={vddl} tc=100n t0=3
 .param col_reset=1.2 col_drop=0.18 diff=0 $ COL near the core's reset level, a typical drop
+.param first_drop=0.18 $ the first decision's drops, apart so that a deck can hold them
 .param drop_a={col_drop+diff/2} drop_b={col_drop-diff/2}
 
 * SUPPLIES AND BIAS
@@ -46,10 +47,10 @@ vxfer xfer_n 0 pwl(0 0
 * COLUMN LINE
 * The pixel's follower drives COL through about 40 kOhm, with 5 ns edges.
 vcol col_s 0 pwl(0 {col_reset}
-+ {(t0+10)*tc+2n} {col_reset} {(t0+10)*tc+7n} {col_reset-col_drop}
-+ {(t0+17)*tc+2n} {col_reset-col_drop} {(t0+17)*tc+7n} {col_reset}
-+ {(t0+27)*tc+2n} {col_reset} {(t0+27)*tc+7n} {col_reset-col_drop}
-+ {t1*tc+2n} {col_reset-col_drop} {t1*tc+7n} {col_reset}
++ {(t0+10)*tc+2n} {col_reset} {(t0+10)*tc+7n} {col_reset-first_drop}
++ {(t0+17)*tc+2n} {col_reset-first_drop} {(t0+17)*tc+7n} {col_reset}
++ {(t0+27)*tc+2n} {col_reset} {(t0+27)*tc+7n} {col_reset-first_drop}
++ {t1*tc+2n} {col_reset-first_drop} {t1*tc+7n} {col_reset}
 + {(t1+10)*tc+2n} {col_reset} {(t1+10)*tc+7n} {col_reset-drop_a}
 + {(t1+17)*tc+2n} {col_reset-drop_a} {(t1+17)*tc+7n} {col_reset}
 + {(t1+27)*tc+2n} {col_reset} {(t1+27)*tc+7n} {col_reset-drop_b})

@@ -33,21 +33,27 @@ set y_load 0.0
 set y_p 22.1
 set track_pitch 0.8
 # Each sample, gate and output track runs between VSS shields (VSS.n), and the two
-# tracks of a pair span the same length about the axis, so both sides see equal
-# capacitance. A 3 fF difference on the gates gave 2 mV of offset at the pair.
-# CB's samples are taken while CA's are held, so CB's tracks lie above CA's: CB's
-# MIM tabs then cross none of CA's tracks, and only CB's three switch drops do.
+# gate and output tracks of a pair span the same length about the axis, so both sides
+# see equal capacitance. A 3 fF difference on the gates gave 2 mV of offset at the pair.
+# CB's samples are taken while CA's are held, so any capacitance from CB's nets to CA's
+# moves a held sample by a share of CB's drop. CB's tracks lie above CA's, with two
+# shields between the groups, so CB's MIM tabs cross none of CA's tracks. CB's tracks
+# stop short of CA's tabs, CA's tracks cross CB's three switch drops on m3 over VSS,
+# and CB's tracks make up the missing length on dummy tracks of their own.
 set mirrored {topa topb bota botb OUTP OUTN ampp ampn inp inn drainn drainp}
 set samples {topa topb bota botb}
-# CB's switch drops cross four more tracks than CA's on their way up, so CA's top
-# track runs on past both ends to carry the same load. Trim it on the simulated
-# offset at the pair, not on summed capacitances.
-set trim {topa 5.5}
+# A tenth of a femtofarad on a top plate or a gate moves the gates by about 0.02 mV for
+# two equal 180 mV drops. The dummies are trimmed on the top plates' share of that
+# error and inn's ends on the gates', both simulated on the extracted preamp
+# (doc/notes/preamp-transfer-match.md), not on summed capacitances.
+set trim {inn 0.47}
+# name, half length and the joints' distance from the axis
+set dummies {botb.dummy 22.6 2.0 topb.dummy 5.35 3.2}
 set channels {
   LOW {VSS ampn VSS.1 ampp VSS.2 VDD2 pbias drainp drainn tail}
   MID {pbias VDD2 VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 IBP XFER AZO AZB AZA SB SA}
   TOP {COL pbias IBP VSS.0 inn VSS inp VSS.1 ampn VSS.2 ampp VSS.3 OUTN VSS.4 OUTP VSS.5
-      bota VSS.6 topa VSS.7 botb VSS.8 topb VSS.9 VSS.10}
+      bota VSS.6 topa VSS.7 VSS.11 botb VSS.8 topb VSS.9 botb.dummy VSS.12 topb.dummy VSS.10}
 }
 set channel_y0 [dict create LOW 9.0 MID 29.6]
 # The NMOS row stands 3.05 um above MID's top track, TOP 0.95 um above the row's rings,
@@ -402,6 +408,14 @@ foreach name [lrange $cap_row 0 end-1] {
   mark TOP VSS.10 $xg
 }
 
+# CB'S TRACKS
+# They reach the inner edge of CA's hold stubs and no further, and CA's tracks cross
+# CB's switch drops on an m3 bridge.
+lassign [dict get $cap_x hold_a2] x size
+set cb_reach [expr {$x + 1.0 - 0.3 - 0.5}]
+set cb_drops [list [strip xb 0] [strip azb 1] [strip sb 1]]
+set bridge [list [expr {[tcl::mathfunc::min {*}$cb_drops] - 0.8}] [expr {[tcl::mathfunc::max {*}$cb_drops] + 0.8}]]
+
 # RISERS
 # Under the middle of a unit or in a gap, clear of the tabs and stubs.
 riser ampn  [gap_after hold_b1] {LOW MID TOP}
@@ -421,7 +435,7 @@ dict for {key xs_net} $drops {
   set lo [expr {[tcl::mathfunc::min {*}$xs_net] - 0.2}]
   set hi [expr {[tcl::mathfunc::max {*}$xs_net] + 0.2}]
   set i [lsearch $mirrored $net]
-  if {$i >= 0 && [dict exists $drops $chan:[lindex $mirrored [expr {$i ^ 1}]]]} {
+  if {$i >= 0 && $net ni $samples && [dict exists $drops $chan:[lindex $mirrored [expr {$i ^ 1}]]]} {
     set twin [dict get $drops $chan:[lindex $mirrored [expr {$i ^ 1}]]]
     set lo [expr {min($lo, -[tcl::mathfunc::max {*}$twin] - 0.2)}]
     set hi [expr {max($hi, -[tcl::mathfunc::min {*}$twin] + 0.2)}]
@@ -430,7 +444,22 @@ dict for {key xs_net} $drops {
     set lo [expr {$lo - [dict get $trim $net]}]
     set hi [expr {$hi + [dict get $trim $net]}]
   }
-  hwire m2 [t {*}[split $key :]] $lo $hi
+  if {$chan eq "TOP" && $net in {topb botb}} {
+    set lo [expr {min($lo, -$cb_reach)}]
+    set hi [expr {max($hi, $cb_reach)}]
+  }
+  set y [t {*}[split $key :]]
+  if {$chan eq "TOP" && $net in {topa bota}} {
+    # bridge on m3 over CB's switch drops
+    lassign $bridge b1 b2
+    hwire m2 $y $lo $b1
+    hwire m2 $y $b2 $hi
+    hwire m3 $y $b1 $b2 0.3
+    via via2 $b1 $y
+    via via2 $b2 $y
+  } else {
+    hwire m2 $y $lo $hi
+  }
   if {[dict exists $extent $chan]} {
     lassign [dict get $extent $chan] a b
     set lo [expr {min($a, $lo)}]
@@ -438,6 +467,23 @@ dict for {key xs_net} $drops {
   }
   dict set extent $chan [list $lo $hi]
 }
+# CB's dummy tracks, joined to their nets near the axis, clear of the switch drops
+foreach {name reach joint} $dummies {
+  set net [lindex [split $name .] 0]
+  set reach [expr {min($reach, $cb_reach)}]
+  hwire m2 [t TOP $name] [expr {-$reach}] $reach
+  foreach x [list [expr {-$joint}] $joint] {
+    vwire m1 $x [t TOP $net] [t TOP $name]
+    via via1 $x [t TOP $net]
+    via via1 $x [t TOP $name]
+  }
+}
+
+# VSS plate under the bridges, between the shields either side of CA's tracks. It is
+# wider than 3 um, so it keeps 0.28 um from the tracks' ends.
+lassign $bridge b1 b2
+rect m2 [expr {$b1 + 0.6}] [expr {[t TOP VSS.5] - 0.16}] [expr {$b2 - 0.6}] [expr {[t TOP VSS.7] + 0.16}]
+
 foreach {chan nets} $channels {
   set shields [lsearch -all -inline -glob $nets VSS*]
   if {[llength $shields] < 2} continue
