@@ -75,7 +75,7 @@ preamp's schematic. doc/notes/preamp-drawn.md gives the figures.
 
 ![lofic_preamp](doc/lofic_preamp.png)
 
-The drawn preamp takes 11891 um2 (signoff/lofic_preamp.toml, the layout of this commit).
+The drawn preamp takes 12309 um2 (signoff/lofic_preamp.toml, the layout of this commit).
 
 ## Controller flow
 

@@ -1,7 +1,7 @@
 # Drawing the preamp
 
 layout/lofic_preamp.tcl draws the preamp with the kit's device generators in one cell of
-130.6 um by 91.1 um (11891 um2). `make layout` writes build/layout/lofic_preamp.gds, and
+130.6 um by 94.3 um (12309 um2). `make layout` writes build/layout/lofic_preamp.gds, and
 signoff/lofic_preamp.toml checks it: DRC, LVS, extraction and the gain row on the
 extracted preamp alone.
 
@@ -16,7 +16,7 @@ Everything is mirrored about the pair's axis (x = 0). From the bottom:
 | PMOS row | one n-well on VDD2: pdiode, casc_p, the pair, casc_n, tail |
 | MID channel | gate tracks: the pair, cascodes and tail below, the NMOS row's gates and control ports above |
 | NMOS row | bias diode on the axis, then the AZO switches, the swing clamps and the XFER, AZA or AZB and SA or SB switches mirrored outwards, the sink last on the right |
-| TOP channel | COL, IBP, the gates, the outputs, the stores and the four sample nets |
+| TOP channel | COL, IBP, the gates, the outputs, the stores, the four sample nets and two dummy tracks of CB |
 | MIM row | cap_a1 hold_a1 hold_b1 cap_b1 store_n store_p cap_b2 hold_b2 hold_a2 cap_a2 |
 
 Strips drop in m1 to the channel on the side away from their gate pads. A net used in
@@ -35,9 +35,10 @@ clear of the tabs. Ports are labelled on their m2 tracks.
   centroid on the axis, and the two 6 um offset stores stand either side of it. The
   sides meet only between the hold units, whose bottom plates are both on VSS, and an m4
   VSS strip stands in every gap between top plates.
-- Every sample, gate and output track runs between VSS shields, the tracks of each pair
-  span the same length about the axis, and CA's top track is trimmed to CB's load
-  (doc/notes/preamp-layout-offset.md).
+- Every sample, gate and output track runs between VSS shields, and the gate and output
+  tracks of each pair span the same length about the axis (doc/notes/preamp-layout-offset.md).
+  CB's tracks stop short of CA's tabs, CA's tracks cross CB's switch drops on an m3
+  bridge, and dummy tracks make up CB's loads (doc/notes/preamp-transfer-match.md).
 
 ## Changes to the circuit
 

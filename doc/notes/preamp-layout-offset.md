@@ -48,3 +48,7 @@ which were run again after each step; the last line is build/sim-preamp-extracte
 where the offset is -0.05 (tt), -0.04 (ss_cold), -0.06 (ff_hot) and 0.00 mV (ss_hot).
 What is left is about 0.5 fF from CB's nets to CA's, mostly where CB's switch drops cross
 CA's tracks.
+
+The trim of CA's top track was later removed. It had balanced three terms that grow
+with the drops, and the layout now matches them one by one
+(doc/notes/preamp-transfer-match.md).
