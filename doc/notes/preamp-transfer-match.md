@@ -96,10 +96,20 @@ The other figures of the extracted preamp, before and after:
 `signoff run signoff/lofic_preamp.toml -j 2` ends SIGNOFF PASS with DRC, LVS, the gain
 row, the new row (worst 0.0096 mV at ff_hot) and the pair-unit fault caught by LVS.
 
+## Column
+
+The codes bench of signoff/lofic.toml, with the extracted core and preamp and the other
+blocks as schematic, now gives code 6 at tt against a best code of 6
+(build/sim-codes-preamp-transfer). The run before this change (/work/runs/pre_codes) gave
+7 against 6. At ss_hot both runs give 8 against 6, so the error there has another cause:
+one code is about 1 mV at the pair, and the common-drop error is now 0.005 mV.
+
 ## Open
 
 - The previous decision's drops leave 0.070 mV at ss_hot (0.041 mV on the schematic).
   COL is still settling from its return at the start of the decision when AZA opens nine
   clocks later, and topa follows it. The layout cannot remove it. At ss_hot it now shows
   in `pair_offset_mv` (0.039 mV), which the old trim had cancelled at 180 mV.
-- The column's cal bench has not been run with this layout.
+- The codes bench still misses the best code by two at ss_hot. It was not looked into
+  here.
+- ss_cold and ff_hot were not run in the codes bench.
