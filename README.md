@@ -75,7 +75,7 @@ so every column bench simulates the extracted preamp. doc/notes/preamp-drawn.md 
 
 ![lofic_preamp](doc/lofic_preamp.png)
 
-The drawn preamp takes 11891 um2 (signoff/lofic_preamp.toml, the layout of this commit).
+The drawn preamp takes 12309 um2 (signoff/lofic_preamp.toml, the layout of this commit).
 
 ## Drawn latch
 
