@@ -5,6 +5,12 @@
 * supply ramp starts t2on (VDD2) and tlon (VDDL).
 .param vddv={vdd} vddlv={vddl} vtgl=1.1 vinjv=2.5 vfbsv=0.1 t2on=1u tlon=0
 
+* OPERATING POINT
+* The first Newton pass at t = 0 can throw the drawn preamp's poly loads into a power
+* of 1e200 that ngspice reports as an error, although gmin stepping then converges, so
+* the operating point goes to gmin stepping at once.
+.option noopiter
+
 * SUPPLIES AND BIASES
 * Every supply and bias current starts at 0 and ramps in 1 us.
 vdd2 vdd2 0 pwl(0 0 {t2on+1n} 0 {t2on+1u} {vddv})

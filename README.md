@@ -10,10 +10,11 @@ extension ratio, to 1.60 from -40 C to 105 C. It runs at power-up and on a reque
 ## Block diagram
 
 ```
-          VRST (lofic_vrst: NG1 replica, resistor-set overdrive)   VDDFB
+          VRST (lofic_vrst: NG1 replica, IBR x R overdrive)        VDDFB
             |                                                        |  header (FBENB)
   PD -TG- FD -SG(CMOS)- CSX ========CS 40 fF======== CSY <-- NG2: base + strings of 1,2,4,8 unit cells,
-               |         |  |                        |       CMOS bypasses on FE0..FE2, PMOS on FE3
+               |         |  |                        |       CMOS bypasses on FE0..FE2, PMOS on FE3,
+               |         |  |                        |       CMOS foot switch to CSY (FBEN, FBENB)
               SF        PRST +-- injector 5 + 8 series-pair units
                |              (bottoms VINJ -> 0, midpoints on a junction)
               SEL                                     +-- NG1 -- FBEN switch -- VFBS 0.1 V
@@ -30,10 +31,10 @@ extension ratio, to 1.60 from -40 C to 105 C. It runs at power-up and on a reque
 | Block | File | Contents |
 |---|---|---|
 | lofic_pixel | circuits/lofic_pixel.spice | TG, PMOS reset gate, CMOS SG, follower in an isolated well, SEL, CS |
-| lofic_feedback | circuits/lofic_feedback.spice | NG1 and its FBEN switch, NG2 stack of equal cells with CMOS and PMOS bypasses, header, YCL |
+| lofic_feedback | circuits/lofic_feedback.spice | NG1 and its FBEN switch, NG2 stack of equal cells with CMOS and PMOS bypasses, header, foot switch, YCL |
 | lofic_injector | circuits/lofic_injector.spice | 13 units of two MIMs in series in a 5 and an 8 group, drivers on VINJ |
 | lofic_sink | circuits/lofic_sink.spice | self-cascode 2 uA column sink |
-| lofic_vrst | circuits/lofic_vrst.spice | twelve NG1 copies under a 115 kOhm poly resistor that set VRST, 0.5 pF decoupling |
+| lofic_vrst | circuits/lofic_vrst.spice | twelve NG1 copies under a 122 kOhm poly resistor that set VRST, 0.5 pF decoupling |
 | lofic_preamp | circuits/lofic_preamp.spice | sampling capacitors with held bottom plates, transfer switches, PMOS pair, output offset store |
 | lofic_latch | circuits/lofic_latch.spice | StrongARM latch with an 8 um2 a side input pair, isolation inverters and SR latch (1.8 V) |
 | lofic_levelshift | circuits/lofic_levelshift.spice | 1.8 V to VDD2 shifter with a selectable low rail and matched OUT and OUTB |
