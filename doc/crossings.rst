@@ -50,5 +50,5 @@ Misses
 - At ss_cold_low, ff_hot_lowv and ff_cold_high COL at the end of the settle record lies
   0.59 V below reset, beyond the 0.5 V range; it stays above 0.38 V there.
 - The photodiode's well reads 1872 e at ff_hot_lowv and 2497 e at ff_hot_high against
-  4993 e elsewhere, because the hcg bench's light spills past TG sooner when hot and
-  fast. It is a reported figure and gates nothing.
+  4993 e elsewhere: the bench's spill criterion ends the well earlier there. It is a
+  reported figure, gates nothing and was not looked into further.
