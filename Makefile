@@ -155,7 +155,7 @@ RUN          ?= signoff run of both configurations
 datasheet: deps
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/figures.py "$(RUN)" $(SIGNOFF_RUNS)/lofic/spec $(SIGNOFF_RUNS)/lofic_core/spec \
-		> $(BUILD)/datasheet_figures.rst
+		$(SIGNOFF_RUNS)/lofic_preamp/spec $(SIGNOFF_RUNS)/lofic_latch/spec > $(BUILD)/datasheet_figures.rst
 	mv $(BUILD)/datasheet_figures.rst doc/datasheet_figures.rst
 	$(PYTHON) doc/operating_points.py "$(RUN)" $(SIGNOFF_RUNS)/lofic/spec > $(BUILD)/operating_points.rst
 	mv $(BUILD)/operating_points.rst doc/operating_points.rst

@@ -355,22 +355,30 @@ code is involved.
      - rows ``ng1_saturated_code0`` and ``ng1_saturated_code15`` at 0.1 V,
        ``best_code_inside``, ``trim_step``, ``pass_at_end_corners`` (core and cal
        benches at the four corners)
-     - STATUS21
+     - met for NG1 (at least 0.154 V at code 15, ss_hot), the best codes (6 and 7), the
+       steps (at most 1.72 LSB) and the passes; the search itself still lands 2 LSB above
+       the best code at ss_hot, listed in signoff/pending (doc/notes/code-error-ss-hot.md)
    * - 22
      - Over 20 seeds at tt three codes are 2 LSB from their own best. The output store
        leaves the StrongARM's offset, about 1.1 mV at the pair against a code of about
        0.5 mV.
      - serious
-     - STATUS22FIX
+     - The latch's input pair grew to 8 um2 a side, drawn A B B A in mirrored halves:
+       2.32 mV offset sigma over 20 seeds on the extracted latch, against 3.82 mV
+       (doc/notes/latch-offset.md). The drawn preamp's two samples were matched for two
+       equal 180 mV drops (doc/notes/preamp-transfer-match.md).
      - ``make codes-mismatch`` (doc/codes_mismatch.rst); signoff/lofic_latch.toml
-     - STATUS22
+     - met at tt, ss_cold and ff_hot for every seed that ran (16 of 20 at tt, 5 of 5
+       at each); four tt seeds void and to be taken again; ss_hot seeds 2 LSB off with
+       the corner's own shift (case 21)
    * - 23
      - Each strobe starts 40 to 220 mV above its settled level, because NG2's channel
        charge lifts CSY when the header opens.
      - minor
      - The stack's foot switch opens with the header.
      - settle bench (``strobe_start_mv`` for every judged strobe)
-     - STATUS23
+     - met: every judged strobe now starts 24 to 81 mV below its settled level, where it
+       started 35 to 217 mV above (doc/notes/strobe-off-charge-foot-switch.md)
    * - 28
      - The fourth corner adds about a third to each corner's runs, and the extracted
        comparator slows every bench that holds it.
