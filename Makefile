@@ -148,9 +148,11 @@ sweep-supply: $(COSIM) deps layout
 # DATASHEET
 # The figure table, the operating points and the plots come from the run folders of a
 # whole sign-off run (as .ci/run leaves them in build/signoff) and from the supply
-# sweep's record. RUN names that run under the tables.
+# sweep's record (SWEEP_CSV=- keeps the last sweep plot). RUN names that run under the
+# tables.
 SIGNOFF_RUNS ?= $(BUILD)/signoff
-RUN          ?= signoff run of both configurations
+SWEEP_CSV    ?= $(SWEEP)/sweep.csv
+RUN          ?= signoff run of every configuration
 
 datasheet: deps
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
@@ -159,7 +161,7 @@ datasheet: deps
 	mv $(BUILD)/datasheet_figures.rst doc/datasheet_figures.rst
 	$(PYTHON) doc/operating_points.py "$(RUN)" $(SIGNOFF_RUNS)/lofic/spec > $(BUILD)/operating_points.rst
 	mv $(BUILD)/operating_points.rst doc/operating_points.rst
-	$(PYTHON) doc/plots.py $(SIGNOFF_RUNS)/lofic/spec $(SWEEP)/sweep.csv doc/plots
+	$(PYTHON) doc/plots.py $(SIGNOFF_RUNS)/lofic/spec $(SWEEP_CSV) doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -170,9 +170,10 @@ Operating conditions
      - 200 ns every 20 us, on through readout
      -
 
-The three signed-off corners are tt (3.3 V, 27 C, VDDL 1.8 V), ss_cold (ss, 3.135 V,
--40 C, resistors and capacitors high, VDDL 1.62 V) and ff_hot (ff, 3.465 V, 105 C,
-resistors and capacitors low, VDDL 1.98 V).
+The four judged corners are tt (3.3 V, 27 C, VDDL 1.8 V), ss_cold (ss, 3.135 V, -40 C,
+resistors and capacitors high, VDDL 1.62 V), ff_hot (ff, 3.465 V, 105 C, resistors and
+capacitors low, VDDL 1.98 V) and ss_hot (ss, 3.135 V, 105 C, resistors and capacitors
+high, VDDL 1.62 V).
 
 Readout
 -------
@@ -221,10 +222,10 @@ so a frame is always read with one code.
 Figures
 -------
 
-Every figure below comes from one ``signoff run`` of signoff/lofic.toml and
-signoff/lofic_core.toml in a fresh clone (``bash .ci/run``), named under the table. The
-core is the extracted netlist of layout/lofic_core.tcl and the rest of the column is
-schematic. Min, typ and max are over the three corners (typ is tt), each corner's value
+Every figure below comes from one ``signoff run`` of each configuration in signoff/ in a
+fresh clone (``bash .ci/run``), named under the table. The core, the preamp and the
+latch are the extracted netlists of their layout scripts, and the level shifters and the
+replica are schematics. Min, typ and max are over the four corners (typ is tt), each corner's value
 being its worst where a bench prints several (every strobe, every seed). The trim column
 says whether a figure comes after the calibration or at a fixed code. Rows marked
 reported are printed and gate nothing.

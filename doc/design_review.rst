@@ -321,7 +321,7 @@ Review of the signed-off column
 The signed-off column's run folders, and one run of the same benches at corners that
 no configuration named, were read at review. The lock then gained a fourth corner,
 ss_hot (ss, 105 C, 3.135 V, resistors and capacitors high). Figures are from the runs
-named in each row, on the extracted core and the extracted preamp, after trim where a
+named in each row, on the extracted core, preamp and latch, after trim where a
 code is involved.
 
 .. list-table::
@@ -343,7 +343,8 @@ code is involved.
        current follows its resistor (doc/notes/ng1-window-reference-current.md).
      - row ``settle_strobe_corners`` (settle bench at the four corners); ``make
        crossings`` (doc/crossings.rst)
-     - STATUS20
+     - met: 145, 155, 158 and 174 ns at ss_cold, tt, ff_hot and ss_hot (clean-clone CI
+       run of commit beabf6c), at most 176 ns at the five crossings
    * - 21
      - At ss_hot the trim runs out: NG1 at code 15 sits 46 mV inside triode at reset,
        codes 11 to 15 read 1.596 to 1.602, both passes end at code 15 and the largest
@@ -377,8 +378,9 @@ code is involved.
      - minor
      - The stack's foot switch opens with the header.
      - settle bench (``strobe_start_mv`` for every judged strobe)
-     - met: every judged strobe now starts 24 to 81 mV below its settled level, where it
-       started 35 to 217 mV above (doc/notes/strobe-off-charge-foot-switch.md)
+     - met: every judged strobe now starts 23 to 81 mV below its settled level at the
+       four corners (CI run of commit beabf6c), where it started 35 to 217 mV above
+       (doc/notes/strobe-off-charge-foot-switch.md)
    * - 28
      - The fourth corner adds about a third to each corner's runs, and the extracted
        comparator slows every bench that holds it.
@@ -386,4 +388,5 @@ code is involved.
      - Mismatch seeds of the codes bench and the crossings stay outside CI as make
        targets; each bench prints its CPU time.
      - ``.ci/run`` wall time in a fresh clone
-     - STATUS28
+     - met: 3262 s for the whole ``.ci/run`` of commit beabf6c in a fresh clone, with
+       the preamp and the latch extracted in every column bench

@@ -61,7 +61,7 @@ signoff/lofic_core.toml holds DRC, LVS and the strobe settling on the core alone
 ![lofic_core](doc/lofic_core.png)
 
 The picture is made by `$PYTHON_EXE layout/render.py build/layout/lofic_core.gds
-doc/lofic_core.png`. The drawn core takes 4353 um2 (signoff/lofic_core.toml, the
+doc/lofic_core.png`. The drawn core takes 4399 um2 (signoff/lofic_core.toml, the
 layout of this commit).
 
 ## Drawn preamp
@@ -114,46 +114,56 @@ named there, where the flow took 429 CPU seconds.
 ## Results
 
 doc/datasheet.rst holds every figure with its minimum, typical and maximum over the
-three corners, the pin table, the timing and the main curves. The figures below come
-from one `bash .ci/run` in a fresh clone of commit 0d4c284 on 2026-12-21 (SIGNOFF PASS
-on both configurations, 1723 s on 8 cores), with the core as the extracted netlist of
-layout/lofic_core.tcl and the rest of the column as schematics. The cal, codes, model
-and sim benches calibrate first, so their figures are after trim; the inl, noise and
-power benches run at the fixed code 8, the settle bench at code 15 and the core bench at
+four corners, the pin table, the timing and the main curves. The figures below come
+from one `bash .ci/run` in a fresh clone of commit beabf6c on 2026-12-21, with an empty
+HOME on 8 cores (3262 s; SIGNOFF OPEN on signoff/lofic.toml with only the row listed in
+signoff/pending, SIGNOFF PASS on the core's, the preamp's and the latch's configurations). The core, the preamp and the latch are the extracted
+netlists of their layout scripts, and the level shifters and the replica are
+schematics (signoff labels such rows "met on the schematic"). The cal, codes, model and
+sim benches calibrate first, so their figures are after trim; the inl, noise and power
+benches run at the fixed code 8, the settle bench at code 15 and the core bench at
 every code, before trim.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Extension ratio after trim, injected charge | 1.50 to 1.70 | 1.597, 1.599, 1.590 (codes 7, 7, 7) | tt, ss_cold, ff_hot |
-| Extension ratio after trim, photocharge, whole column (sim bench) | 1.50 to 1.70 | 1.597, 1.602, 1.587 | tt, ss_cold, ff_hot |
-| Mismatch sigma of the trimmed ratio over its mean, 20 fixed seeds | at most 3 % | 0.42 % (codes 5 to 8, no CAL_FAIL, no pass at a code end) | tt |
-| Code against the exhaustive best | at most 1 LSB | 0, 0, 1 LSB | tt, ss_cold, ff_hot |
-| Overflow INL over 0.5 V below reset | at most 3 % | 0.037 to 0.051 % | all three |
-| CSX settling after SG turns on | at most 1000 ns | 36 ns | ss_cold |
-| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 160 ns (18 strobes) | ss_cold |
-| Average feedback-branch current | at most 20 nA | 17.5 nA | tt |
-| LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 471 to 522 uV | all three at 105 C |
-| Loop overshoot after a charge step, code 15 | at most 5 % | 0.10 % | ff_hot |
-| Largest trim step, monotonic | at most 2 LSB (project) | 1.76 LSB, monotonic | ss_cold |
-| NG1 margin at reset, code 15 | above 0 V (project) | 0.200 V | ss_cold |
-| Real-number model's trimmed ratio against transistors | at most 2 % | 0.014 % | tt |
+| Extension ratio after trim, injected charge | 1.50 to 1.70 | 1.596, 1.601, 1.595, 1.610 (codes 6, 6, 7, 8) | tt, ss_cold, ff_hot, ss_hot |
+| Extension ratio after trim, photocharge, whole column (sim bench) | 1.50 to 1.70 | 1.605, 1.607, 1.601, 1.633 | tt, ss_cold, ff_hot, ss_hot |
+| Mismatch sigma of the trimmed ratio over its mean, 20 fixed seeds | at most 3 % | 0.12 % (no CAL_FAIL, no pass at a code end) | tt |
+| Code against the exhaustive best | at most 1 LSB | 0, 0, 0 LSB; 2 LSB at ss_hot (open, signoff/pending) | tt, ss_cold, ff_hot; ss_hot |
+| Overflow INL over 0.5 V below reset | at most 3 % | 0.025 to 0.095 % | all four |
+| CSX settling after SG turns on | at most 1000 ns | 39 ns | ss_cold |
+| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 145 ns (ss_cold); 155, 158 and 174 ns (project row) | ss_cold; tt, ff_hot, ss_hot |
+| Average feedback-branch current | at most 20 nA | 16.7 nA | tt |
+| LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 474 to 523 uV | all four at 105 C |
+| Loop overshoot after a charge step, code 15 | at most 5 % | 0.09 % | ff_hot |
+| Largest trim step, monotonic | at most 2 LSB (project) | 1.72 LSB, monotonic | ss_cold |
+| NG1 margin at reset, code 15 | at least 0.1 V (project) | 0.154 V | ss_hot |
+| Exhaustive best code | 2 to 13 (project) | 6 to 7 | all four |
+| Real-number model's trimmed ratio against transistors | at most 2 % | 0.070 % | tt |
 | Logic bench around the column model, failing cases | none | 0 of 35 | |
 | Controller output bits unknown after reset | none | 0 | |
 | Worst setup or hold slack of the routed controller, 5 % derate | at least 0 ns | 0.109 ns (hold, ff) | flow's ss and ff corners |
 | Routing DRC and antenna violations of the routed controller | none | none | |
-| Core DRC, LVS | clean, match | clean, match | |
-| Core area | reported | 4353 um2 | |
+| Core, preamp and latch DRC, LVS | clean, match | clean, match (all three) | |
+| Preamp gain to its stored outputs, extracted | at least 11 (project) | 17.7, 23.8, 12.7, 15.6 | tt, ss_cold, ff_hot, ss_hot |
+| Preamp error from two equal 180 mV drops, extracted | at most 0.03 mV (project) | 0.002 to 0.010 mV | all four |
+| Latch offset sigma over 20 fixed seeds, extracted | at most 2.5 mV (project) | 2.32 mV | tt |
+| Latch offset without mismatch, extracted | at most 1 mV (project) | 0.67 to 0.92 mV | all four |
+| Areas of the drawn core, preamp and latch | reported | 4399, 12309, 1635 um2 | |
 
-The four planted faults (the injector groups exchanged in the column, NG2's top
-segment drawn long, NG1's gate on the CSY track, and the second pass's comparator
-polarity) are each caught. The feedback-off exposure ends 315 to 401 mV below reset, and
-a dark exposure after a shutter reset reads 2.7 to 2.8 mV. The sim bench took 822 to 865
-CPU seconds a corner in that run (doc/notes/bench-cpu-threads-and-clock.md). The supply sweep is in doc/supply_sweep.rst, the
-crossings in doc/crossings.rst, the codes over mismatch seeds in doc/codes_mismatch.rst
-(20 seeds at tt on the shielded core, 3 of them 2 LSB from their own best), the
-operating points in doc/operating_points.rst (before the shield), the findings of the design reviews in doc/design_review.rst,
-and the design failures met on the way in doc/notes/. signoff/pending lists what is
-still open.
+The planted faults are each caught: the injector groups exchanged in the column, NG2's
+top segment drawn long, the second pass's comparator polarity (signoff/lofic.toml),
+NG1's gate on the CSY track (signoff/lofic_core.toml), a pair unit of the preamp typed
+to the other side (signoff/lofic_preamp.toml) and the latch's INP gate drops run to the
+wrong shield (signoff/lofic_latch.toml). The feedback-off exposure ends 315 to 402 mV
+below reset, and a dark exposure after a shutter reset reads 2.5 to 5.3 mV. The sim
+bench took 1187 to 1252 CPU seconds a corner in that run. The crossings are in
+doc/crossings.rst, the codes over mismatch seeds in doc/codes_mismatch.rst, the
+operating points at the four corners in doc/operating_points.rst, the findings of the
+design reviews in doc/design_review.rst, and the design failures met on the way in
+doc/notes/. The supply sweep (doc/supply_sweep.rst) is of the design before the stack's
+foot switch and the replica's reference current and was not taken again. signoff/pending
+lists what is still open.
 
 ## Tools
 
