@@ -191,9 +191,9 @@ make check    # the unit tests (measurement code and the controller's own bench)
 | `make model-check CORNER=tt` | the model bench: block runs set the real-number model's parameters, and its calibration is compared with the cal deck's at the same corner |
 | `make extract` | draws the core (`make layout`), runs DRC, LVS and the extraction, and the core's strobe bench on the extracted netlist (signoff/lofic_core.toml) |
 | `make sweep-supply` | VDD2 from 2.6 V upward at each corner's temperature, from the model with block runs at every point and the cal deck at the ends; writes doc/supply_sweep.rst |
-| `make datasheet` | the datasheet's figure table and plots from the run folders of a whole sign-off run and the sweep's record |
-| `make crossings` | each block's shortest bench at the crossings (doc/crossings.rst) |
-| `make codes-mismatch` | the codes bench over 20 fixed seeds at tt and 5 at ss_cold and ff_hot (doc/codes_mismatch.rst) |
+| `make datasheet` | the datasheet's figure table, the operating points and the plots from the run folders of a whole sign-off run and the sweep's record (SWEEP_CSV=- keeps the last sweep plot) |
+| `make crossings` | each block's shortest bench at the five crossings; writes doc/crossings_table.rst (doc/crossings.rst) |
+| `make codes-mismatch` | the codes bench over 20 fixed seeds at tt and 5 at each of ss_cold, ff_hot and ss_hot (doc/codes_mismatch.rst) |
 
 CORNER is tt, ss or ff. A TEMP outside -40 to 105 C or a VDD2 outside 3.135 to
 3.465 V stops `make sim`, `make cal` and `make model-check` with an error before anything
