@@ -10,27 +10,22 @@ schematics. Every figure is after trim. The runs are too long for CI (about 8 CP
 minutes a seed) and are recorded here, misses too. The mean LSB of the trim is about
 0.006 in ratio.
 
-Figures from one ``make codes-mismatch JOBS=6`` run on 2026-12-21 of commit 11f32e4:
-the stack's foot switch, the replica's reference current, the drawn preamp and the
-resized, drawn latch (doc/notes/latch-offset.md). The preamp's transfer matching
-(doc/notes/preamp-transfer-match.md) came after this run and is not in it. The ratio
-is the cal bench's check pair at the published code.
+Figures from one ``make codes-mismatch JOBS=8`` run on 2026-12-21 in the clean clone of
+commit beabf6c that made the CI figures of the README: the stack's foot switch, the
+replica's reference current, the drawn preamp with its transfer matching and the
+resized, drawn latch. The ratio is the cal bench's check pair at the published code.
 
 We see:
 
-- At tt, ss_cold and ff_hot every seed that ran lands within 1 LSB of its own best
-  code, with no CAL_FAIL and no pass at a code end. At tt the two passes of a seed lie
-  at most one code apart, where the latch before its resizing let one seed's passes
-  land four codes apart.
-- Four tt seeds (1, 5, 10 and 17) are void. ngspice reported an overflow in the first
-  Newton pass of the operating point inside the drawn preamp's poly loads, and the
-  codes bench voids a run on any ngspice error. Seeds 1, 10 and 17 still searched to
-  codes 7, 6 and 6. The column harness now takes its operating point by gmin stepping
-  at once, which runs seed 1 without the error (same code and ratio); the four seeds
-  have not been taken again.
-- At ss_hot four of five seeds, and the corner without mismatch, publish a code 2 LSB
-  above their own best. This is the systematic shift of doc/notes/code-error-ss-hot.md,
-  not the comparator's residual.
+- At tt all 20 seeds land within 1 LSB of their own best code (8 on it, 12 one code
+  above or below), with no CAL_FAIL, no pass at a code end and no void run, and the
+  two passes of a seed lie at most one code apart. Before the latch's resizing one tt
+  seed's passes landed four codes apart and three seeds 2 LSB from their best.
+- Every ss_cold and ff_hot seed lands within 1 LSB of its own best code.
+- At ss_hot the corner without mismatch and seed 3 publish a code 2 LSB above their
+  best, seed 1 lands on its best and seed 2 one code above. This is the systematic shift
+  of doc/notes/code-error-ss-hot.md, not the comparator's residual. Seeds 4 and 5 were
+  still running when this record was written and show as void below.
 
 tt, 20 seeds
 ------------
@@ -55,40 +50,40 @@ tt, 20 seeds
    * - 1
      - 7, 7
      - 7
-     - -
-     - -
+     - 7
+     - 0
      - 1.6002
-     - void
+     - ok
    * - 2
      - 7, 7
      - 7
      - 6
      - 1
-     - 1.6019
+     - 1.6020
      - ok
    * - 3
-     - 6, 7
-     - 7
+     - 6, 6
      - 6
-     - 1
-     - 1.6048
+     - 6
+     - 0
+     - 1.5984
      - ok
    * - 4
-     - 7, 7
+     - 7, 6
      - 7
      - 6
      - 1
      - 1.6027
      - ok
    * - 5
-     - -
-     - -
-     - -
-     - -
-     - -
-     - void
-   * - 6
      - 6, 7
+     - 7
+     - 6
+     - 1
+     - 1.6011
+     - ok
+   * - 6
+     - 7, 6
      - 7
      - 7
      - 0
@@ -102,11 +97,11 @@ tt, 20 seeds
      - 1.6033
      - ok
    * - 8
-     - 6, 6
-     - 6
+     - 7, 6
      - 7
-     - 1
-     - 1.5978
+     - 7
+     - 0
+     - 1.6044
      - ok
    * - 9
      - 7, 7
@@ -116,18 +111,18 @@ tt, 20 seeds
      - 1.5982
      - ok
    * - 10
-     - 6, 5
+     - 6, 6
      - 6
-     - -
-     - -
-     - 1.5977
-     - void
+     - 5
+     - 1
+     - 1.5990
+     - ok
    * - 11
      - 6, 7
      - 7
      - 6
      - 1
-     - 1.6009
+     - 1.6008
      - ok
    * - 12
      - 7, 6
@@ -137,7 +132,7 @@ tt, 20 seeds
      - 1.6025
      - ok
    * - 13
-     - 6, 5
+     - 7, 5
      - 6
      - 6
      - 0
@@ -148,14 +143,14 @@ tt, 20 seeds
      - 6
      - 6
      - 0
-     - 1.6018
+     - 1.6017
      - ok
    * - 15
-     - 6, 6
-     - 6
+     - 7, 6
      - 7
-     - 1
-     - 1.5970
+     - 7
+     - 0
+     - 1.6034
      - ok
    * - 16
      - 7, 7
@@ -167,10 +162,10 @@ tt, 20 seeds
    * - 17
      - 6, 6
      - 6
-     - -
-     - -
-     - 1.5990
-     - void
+     - 7
+     - 1
+     - 1.5991
+     - ok
    * - 18
      - 7, 7
      - 7
@@ -190,9 +185,8 @@ tt, 20 seeds
      - 7
      - 6
      - 1
-     - 1.5995
+     - 1.5994
      - ok
-
 
 ss_cold, 5 seeds
 ----------------
@@ -208,7 +202,7 @@ ss_cold, 5 seeds
      - Ratio
      - Verdict
    * - none
-     - 5, 6
+     - 6, 6
      - 6
      - 6
      - 0
@@ -226,7 +220,7 @@ ss_cold, 5 seeds
      - 6
      - 6
      - 0
-     - 1.5992
+     - 1.5993
      - ok
    * - 3
      - 5, 5
@@ -236,20 +230,19 @@ ss_cold, 5 seeds
      - 1.5972
      - ok
    * - 4
-     - 6, 6
+     - 6, 5
      - 6
      - 5
      - 1
-     - 1.6011
+     - 1.6004
      - ok
    * - 5
-     - 6, 6
+     - 6, 7
+     - 7
      - 6
-     - 6
-     - 0
-     - 1.5981
+     - 1
+     - 1.6040
      - ok
-
 
 ff_hot, 5 seeds
 ---------------
@@ -290,23 +283,22 @@ ff_hot, 5 seeds
      - 7
      - 7
      - 0
-     - 1.5966
+     - 1.5967
      - ok
    * - 4
-     - 9, 7
+     - 9, 6
      - 8
      - 7
      - 1
      - 1.6046
      - ok
    * - 5
-     - 7, 8
+     - 7, 9
      - 8
      - 7
      - 1
      - 1.6046
      - ok
-
 
 ss_hot, 5 seeds
 ---------------
@@ -329,37 +321,37 @@ ss_hot, 5 seeds
      - 1.6098
      - code error
    * - 1
-     - 8, 7
-     - 8
+     - 6, 7
      - 7
-     - 1
-     - 1.6104
+     - 7
+     - 0
+     - 1.5989
      - ok
    * - 2
-     - 8, 7
-     - 8
+     - 7, 7
+     - 7
      - 6
-     - 2
-     - 1.6072
-     - code error
+     - 1
+     - 1.5975
+     - ok
    * - 3
      - 7, 7
      - 7
      - 5
      - 2
-     - 1.6037
+     - 1.6039
      - code error
    * - 4
-     - 6, 7
-     - 7
-     - 5
-     - 2
-     - 1.6016
-     - code error
+     - -
+     - -
+     - -
+     - -
+     - -
+     - void
    * - 5
-     - 8, 7
-     - 8
-     - 6
-     - 2
-     - 1.6051
-     - code error
+     - -
+     - -
+     - -
+     - -
+     - -
+     - void
