@@ -369,9 +369,8 @@ code is involved.
        (doc/notes/latch-offset.md). The drawn preamp's two samples were matched for two
        equal 180 mV drops (doc/notes/preamp-transfer-match.md).
      - ``make codes-mismatch`` (doc/codes_mismatch.rst); signoff/lofic_latch.toml
-     - met at tt, ss_cold and ff_hot for every seed that ran (16 of 20 at tt, 5 of 5
-       at each); four tt seeds void and to be taken again; ss_hot seeds 2 LSB off with
-       the corner's own shift (case 21)
+     - met at tt, ss_cold and ff_hot (20 of 20, 5 of 5 and 5 of 5 seeds within 1 LSB);
+       at ss_hot seed 3 lands 2 LSB off with the corner's own shift (case 21)
    * - 23
      - Each strobe starts 40 to 220 mV above its settled level, because NG2's channel
        charge lifts CSY when the header opens.

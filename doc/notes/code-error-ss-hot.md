@@ -30,6 +30,7 @@ code 7, so 6 is the nearest code by a wide margin.
 | Injector midpoints reset to VINJ through their bias PMOS on RSTB, on a hand-edited extracted core with the preamp's schematic (/work/runs/hand_midrst against /work/runs/hand_base) | 7, 6 in both | no, no change at ss_hot and tt moved from 6 to 7 |
 | Latch resized for offset and drawn (latch-offset.md), with the drawn preamp (/work/runs/latch_codes) | 8, 6 | kept for its offset; ss_hot unchanged |
 
-The preamp's top-plate transfer match is the next lever, and a longer settling count
-before the first decision the one after it. The row stays listed in signoff/pending
+The preamp's two samples were then matched for equal drops (preamp-transfer-match.md),
+which brought tt onto its best code and left ss_hot at 8 against 6 (clean-clone CI run of
+commit beabf6c). A longer settling count before the first decision is the next lever. The row stays listed in signoff/pending
 with its figure until one of them closes it.
