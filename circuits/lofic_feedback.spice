@@ -44,8 +44,8 @@ xbase NB NGT NS2 CSY sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12.2 ad=0.13 as=0.25 
 * STACK FOOT SWITCH
 * Opens with the header, so the charge on NGT and the stack stays off CSY between
 * strobes. CMOS for the same reason as the bypasses.
-xfn NS2 FBEN CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xfp CSY FBENB NS2 NS2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xfn NS2 FBEN CSY CSY sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ small: its drop at 1.5 uA is a few mV, and its charge lands on CSY
+xfp CSY FBENB NS2 NS2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ as the NMOS, for the bottom of the range
 
 * SEGMENT BYPASSES
 * A high FE opens the bypass and inserts the segment. The top switch sees NGT, close to
