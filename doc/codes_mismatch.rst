@@ -22,10 +22,9 @@ We see:
   two passes of a seed lie at most one code apart. Before the latch's resizing one tt
   seed's passes landed four codes apart and three seeds 2 LSB from their best.
 - Every ss_cold and ff_hot seed lands within 1 LSB of its own best code.
-- At ss_hot the corner without mismatch and seed 3 publish a code 2 LSB above their
-  best, seed 1 lands on its best and seed 2 one code above. This is the systematic shift
-  of doc/notes/code-error-ss-hot.md, not the comparator's residual. Seeds 4 and 5 were
-  still running when this record was written and show as void below.
+- At ss_hot the corner without mismatch and seeds 3 and 4 publish a code 2 LSB above
+  their best, seed 1 lands on its best and seeds 2 and 5 one code above. This is the
+  systematic shift of doc/notes/code-error-ss-hot.md, not the comparator's residual.
 
 tt, 20 seeds
 ------------
@@ -342,16 +341,16 @@ ss_hot, 5 seeds
      - 1.6039
      - code error
    * - 4
-     - -
-     - -
-     - -
-     - -
-     - -
-     - void
+     - 8, 6
+     - 7
+     - 5
+     - 2
+     - 1.6015
+     - code error
    * - 5
-     - -
-     - -
-     - -
-     - -
-     - -
-     - void
+     - 7, 7
+     - 7
+     - 6
+     - 1
+     - 1.5951
+     - ok

@@ -370,7 +370,7 @@ code is involved.
        equal 180 mV drops (doc/notes/preamp-transfer-match.md).
      - ``make codes-mismatch`` (doc/codes_mismatch.rst); signoff/lofic_latch.toml
      - met at tt, ss_cold and ff_hot (20 of 20, 5 of 5 and 5 of 5 seeds within 1 LSB);
-       at ss_hot seed 3 lands 2 LSB off with the corner's own shift (case 21)
+       at ss_hot seeds 3 and 4 land 2 LSB off with the corner's own shift (case 21)
    * - 23
      - Each strobe starts 40 to 220 mV above its settled level, because NG2's channel
        charge lifts CSY when the header opens.
