@@ -19,7 +19,7 @@ We see:
 
 - At tt all 20 seeds land within 1 LSB of their own best code (8 on it, 12 one code
   above or below), with no CAL_FAIL, no pass at a code end and no void run, and the
-  two passes of a seed lie at most one code apart. Before the latch's resizing one tt
+  two passes of a seed lie at most one code apart but for seed 13 (7 and 5). Before the latch's resizing one tt
   seed's passes landed four codes apart and three seeds 2 LSB from their best.
 - Every ss_cold and ff_hot seed lands within 1 LSB of its own best code.
 - At ss_hot the corner without mismatch and seeds 3 and 4 publish a code 2 LSB above
