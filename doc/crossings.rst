@@ -36,7 +36,8 @@ preamp with its transfer matching and the drawn latch).
 
 .. include:: crossings_table.rst
 
-Every strobe within 0.5 V of reset settles in 176 ns or less, NG1 keeps at least
+At the settle deck's fill, slower than the fastest that the datasheet allows, every
+strobe within 0.5 V of reset settles in 176 ns or less. NG1 keeps at least
 0.18 V at code 15, every trim curve is monotonic with no step above 1.8 LSB, and every
 best code lies between 4 and 9.
 

@@ -183,13 +183,17 @@ and the feedback on. The controller holds the reset until FBEN has been high for
 clocks and keeps FBEN one clock past the reset. During integration TG sits at VTGL, SG
 stays on, and charge beyond the photodiode's well spills onto FD and CSX. FBEN strobes
 for 200 ns every 20 us, and between strobes CS holds the bottom plate. The 0.5 V range
-below reset must take at least 10 strobe periods to fill.
+below reset must take at least 10 strobe periods to fill. At that fastest fill the strobes
+near the bottom of the range settle more slowly than the settling figures, beyond 200 ns
+at ss_hot and at code 15 at ss_cold.
 
-The read keeps FBEN on. SG opens and FD is sampled, TG transfers the photodiode's charge
-and FD is sampled again (HCG). SG then closes, the combined FD and CSX level is sampled
-(LCG signal), and a reset gives the LCG reference. With the feedback off (T_FBOFF high)
-the clamp YCL holds CSY at VSS and the column is a conventional LOFIC. The mode changes
-only while the pixel is in reset.
+In a feedback-on frame the read keeps FBEN on. SG opens and FD is sampled, TG transfers
+the photodiode's charge and FD is sampled again (HCG). SG then closes, the combined FD and
+CSX level is sampled (LCG signal), and a reset gives the LCG reference. With the feedback
+off (T_FBOFF high) the clamp YCL holds CSY at VSS and the column is a conventional LOFIC.
+T_FBEN must stay low through a feedback-off frame, its read included. The controller
+passes it through, and FBEN against the clamp draws current from VDDFB through NG2 and
+moves CSX. The mode changes only while the pixel is in reset.
 
 Calibration timing
 ------------------
@@ -228,7 +232,8 @@ latch are the extracted netlists of their layout scripts, and the level shifters
 replica are schematics. Min, typ and max are over the four corners (typ is tt), each corner's value
 being its worst where a bench prints several (every strobe, every seed). The trim column
 says whether a figure comes after the calibration or at a fixed code. Rows marked
-reported are printed and gate nothing.
+reported are printed and gate nothing. Settling times are to within 0.5 mV (0.1 % of the
+0.5 V range) of the level that CSX settles to.
 
 .. include:: datasheet_figures.rst
 

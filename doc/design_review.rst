@@ -90,10 +90,12 @@ First review
    * - 9
      - Strobe settling depends on how fast light fills the range.
      - serious
-     - The settle bench fills the range in ten strobe periods, the fastest that the
-       datasheet allows.
+     - The datasheet requires the range to take at least ten strobe periods to fill. The
+       settle bench feeds a fixed charge a period and fills it in more
+       (benches/settle.sp).
      - settle bench (``strobe_ns``, every strobe within 0.5 V of reset, ss_cold)
-     - met on the extracted core; see case 15 below
+     - covered at a slower fill than the datasheet allows; at the fastest fill, failing
+       at ss_hot and at code 15 at ss_cold; see case 15 below
    * - 10
      - The feedback-off pass leaves the range if the on drop exceeds 0.31 V.
      - minor
@@ -343,8 +345,10 @@ code is involved.
        current follows its resistor (doc/notes/ng1-window-reference-current.md).
      - row ``settle_strobe_corners`` (settle bench at the four corners); ``make
        crossings`` (doc/crossings.rst)
-     - met: 145, 155, 158 and 174 ns at ss_cold, tt, ff_hot and ss_hot (clean-clone CI
-       run of commit beabf6c), at most 176 ns at the five crossings
+     - covered at a slower fill than the datasheet allows (145, 155, 158 and 174 ns at
+       ss_cold, tt, ff_hot and ss_hot, clean-clone CI run of commit beabf6c; at most
+       176 ns at the five crossings); at the fastest fill, failing at ss_hot and at code
+       15 at ss_cold
    * - 21
      - At ss_hot the trim runs out: NG1 at code 15 sits 46 mV inside triode at reset,
        codes 11 to 15 read 1.596 to 1.602, both passes end at code 15 and the largest
@@ -389,3 +393,11 @@ code is involved.
      - ``.ci/run`` wall time in a fresh clone
      - met: 3262 s for the whole ``.ci/run`` of commit beabf6c in a fresh clone, with
        the preamp and the latch extracted in every column bench
+   * - 29
+     - Documents gave strobe settling without its fill or band and were silent on T_FBEN
+       in feedback-off frames.
+     - minor
+     - The datasheet states the band, the slower settling at the fastest fill, and T_FBEN
+       low in feedback-off frames.
+     - doc/datasheet.rst
+     - documents

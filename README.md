@@ -131,8 +131,8 @@ every code, before trim.
 | Mismatch sigma of the trimmed ratio over its mean, 20 fixed seeds | at most 3 % | 0.12 % (no CAL_FAIL, no pass at a code end) | tt |
 | Code against the exhaustive best | at most 1 LSB | 0, 0, 0 LSB; 2 LSB at ss_hot (open, signoff/pending) | tt, ss_cold, ff_hot; ss_hot |
 | Overflow INL over 0.5 V below reset | at most 3 % | 0.025 to 0.095 % | all four |
-| CSX settling after SG turns on | at most 1000 ns | 39 ns | ss_cold |
-| CSX settling after each strobe within 0.5 V of reset | at most 200 ns | 145 ns (ss_cold); 155, 158 and 174 ns (project row) | ss_cold; tt, ff_hot, ss_hot |
+| CSX settling to 0.5 mV after SG turns on | at most 1000 ns | 39 ns | ss_cold |
+| CSX settling to 0.5 mV after each strobe within 0.5 V of reset (settle bench at code 15, at about half to two thirds of the per-period fill that the datasheet allows; benches/settle.sp) | at most 200 ns | 145 ns (ss_cold); 155, 158 and 174 ns (project row) | ss_cold; tt, ff_hot, ss_hot |
 | Average feedback-branch current | at most 20 nA | 16.7 nA | tt |
 | LCG noise at COL, 105 C (.noise estimate plus kT/C) | at most 800 uV | 474 to 523 uV | all four at 105 C |
 | Loop overshoot after a charge step, code 15 | at most 5 % | 0.09 % | ff_hot |
