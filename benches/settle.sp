@@ -32,13 +32,13 @@ vfben fben_l 0 pwl(0 1 3.8u 1 3.802u 0 4.8u 0 4.802u 1 6u 1 6.002u 0 6.8u 0 6.80
 * belongs to the photodiode and not to the loop.
 * The fill puts each settled level after the first 26.5 to 33.4 mV below the last one
 * (26.6 mV at ss_cold, 29.8 at tt, 33.3 at ff_hot, 26.5 at ss_hot: csx.dat of `signoff
-* sim signoff/lofic.toml settle` at each corner, extracted core, commit 664e640), so no
-* strobe can step over the last 50 mV of the range, and the 0.5 V range takes 15 to 19
-* periods, where the datasheet allows it to fill in as few as ten. The figures of this
-* deck hold at this fill only: at the fastest fill the strobes near the bottom of the
-* range settle more slowly. The last levels lie 468 to 586 mV below reset. The fill
-* after the second charge step is cut short, so that the step and the fill together
-* still make 5.1 fC.
+* sim signoff/lofic.toml settle` at each corner, extracted core, code 15 before trim,
+* commit 664e640), so no strobe can step over the last 50 mV of the range, and the 0.5 V
+* range takes 15 to 19 periods, where the datasheet allows it to fill in as few as ten.
+* The figures of this deck hold at this fill only: at the fastest fill the strobes near
+* the bottom of the range settle more slowly. The last levels lie 468 to 586 mV below
+* reset. The fill after the second charge step is cut short, so that the step and the
+* fill together still make 5.1 fC.
 iph pd 0 0
 iov xcore.csx 0 pwl(0 0 1.1u 0 1.102u 100n 1.12u 100n 1.122u 0 6.1u 0 6.102u 8.5n
 + 6.7u 8.5n 6.702u 0 8.1u 0 8.102u 8.5n 8.7u 8.5n 8.702u 0 10.1u 0 10.102u 8.5n
